@@ -1,0 +1,286 @@
+# ----------------------------------------------------------------------------
+# bench.py  command benches of the whole macro under signoff
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure, stimulus, trim
+
+NS = 1e-9
+RESET_RISE = 1 * NS
+RESET_FALL = 21 * NS
+EDGE = 100e-12
+RELEASE = RESET_FALL + EDGE / 2
+PROBE_LENGTH = 150 * NS
+QUIET_LENGTH = 180 * NS
+ONSET = 25 * NS
+DETECT_STOP = 60 * NS
+WINDOW = 30 * NS
+BURST_PEAK = 40e-3
+SEARCH_LOW = 10e-3
+SEARCH_HIGH = 60e-3
+SEARCH_RUNS = 7
+UNTRIMMED_CODE = 8
+POWER_DOWN = 200 * NS
+ENABLE_START = 5 * NS
+READY = 50 * NS
+RESET_AFTER_ENABLE = 25 * NS
+REARM_GAP = 200 * NS
+PIN_OHMS = 200
+MAX_STEP = 10e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+class Setup:
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+        except KeyError as error:
+            raise BenchError(f"missing environment variable {error}") from error
+        except ValueError as error:
+            raise BenchError(f"unreadable SIGNOFF_VDD: {error}") from error
+        self.top = Path(environ.get("KANSRD_TOP", Path.cwd() / "circuits" / "kansrd.sp"))
+        for path in (self.header, self.netlist, self.top):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.runs = 0
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def step_points(level0, changes, edge=EDGE):
+    """Piecewise-linear levels with 100 ps edges at the given (time, level)."""
+    points = [(0.0, level0)]
+    level = level0
+    for time, new in changes:
+        points += [(time, level), (time + edge, new)]
+        level = new
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, extra_save=()):
+    vdd = setup.vdd
+    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+    lines = [
+        f"kansrd {name}",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        f".include {setup.top}",
+        "VDD VDD 0 {vdd}",
+        "XDUT INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD 0 kansrd",
+        "COUT OUT 0 20f",
+        f"VENS ENS 0 {pwl(enable)}",
+        f"RENS ENS EN {PIN_OHMS}",
+        f"VRSTS RSTS 0 {pwl(reset)}",
+        f"RRSTS RSTS RST {PIN_OHMS}",
+    ]
+    for index, bit in zip((3, 2, 1, 0), bits):
+        lines += [f"VT{index} TS{index} 0 {bit * vdd:.4g}", f"RT{index} TS{index} TRIM{index} {PIN_OHMS}"]
+    lines += sources
+    saves = " ".join(["v(out)"] + list(extra_save))
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let offset_v = v(xdut.vyp)-v(xdut.vyn)",
+        f"echo offset_op_v {{$&offset_v}}",
+        f"save {saves}",
+    ]
+    if stop_on_rise:
+        lines.append(f"stop when v(out) > {vdd / 2:.4g}")
+    lines += [
+        f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        "wrdata wave.txt v(out)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise):
+    setup.runs += 1
+    folder = setup.folder / f"{setup.runs:02d}_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise))
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} in {folder}")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker}' in {folder / 'run.log'}")
+    offset = None
+    for line in text.splitlines():
+        if line.startswith("offset_op_v"):
+            offset = float(line.split()[1].strip("{}"))
+    if offset is None:
+        raise BenchError(f"no operating point offset in {folder / 'run.log'}")
+    time, (out,) = measure.read_wrdata(folder / "wave.txt")
+    return time, out, offset
+
+
+# ----------------------------------------------------------------------------
+# Runs of the macro
+# ----------------------------------------------------------------------------
+def reset_pulse(vdd):
+    return step_points(0.0, [(RESET_RISE, vdd), (RESET_FALL, 0.0)])
+
+
+def enable_on(vdd):
+    return [(0.0, vdd)]
+
+
+def probe(setup, code, seed, length):
+    """Quiet time after reset release with a noise record, stopping at OUT's first move."""
+    sources = stimulus.source_lines(noise=seed)
+    time, out, _ = simulate(setup, f"probe_{seed}_{code}", code, sources, enable_on(setup.vdd),
+                            reset_pulse(setup.vdd), RELEASE + length, True)
+    return measure.quiet_ns(time, out, setup.vdd, RELEASE, length)
+
+
+def detect(setup, code, peak, stop=DETECT_STOP, noise=None):
+    sources = stimulus.source_lines([(peak, ONSET)], noise=noise)
+    time, out, offset = simulate(setup, f"detect_{code}_{peak * 1e3:.2f}mv", code, sources,
+                                 enable_on(setup.vdd), reset_pulse(setup.vdd), stop, True)
+    return measure.detect_ns(time, out, setup.vdd, ONSET, RELEASE), offset
+
+
+def find_code(setup):
+    result = trim.search(lambda code: probe(setup, code, "trim", PROBE_LENGTH) >= PROBE_LENGTH / NS)
+    for line in result.notes():
+        print(line)
+    return result
+
+
+def threshold(setup, code):
+    """Smallest peak detected within 30 ns, by bisection over 10-60 mV."""
+    low, high = SEARCH_LOW, SEARCH_HIGH
+    high_seen = missed = False
+    for _ in range(SEARCH_RUNS):
+        middle = (low + high) / 2
+        delay, _ = detect(setup, code, middle, stop=ONSET + WINDOW + 0.2 * NS)
+        if delay is not None and 0 <= delay <= WINDOW / NS:
+            high, high_seen = middle, True
+        else:
+            low, missed = middle, True
+    if not high_seen:
+        delay, _ = detect(setup, code, SEARCH_HIGH, stop=ONSET + WINDOW + 0.2 * NS)
+        if delay is None or not 0 <= delay <= WINDOW / NS:
+            raise BenchError(f"no detection within 30 ns up to {SEARCH_HIGH * 1e3:.0f} mV at code {code}")
+    if not missed:
+        print(f"threshold: every run detected, so the threshold lies at {high * 1e3:.2f} mV or below")
+    return high * 1e3
+
+
+def enable_run(setup, code):
+    vdd = setup.vdd
+    rise = ENABLE_START + POWER_DOWN
+    enable = step_points(vdd, [(ENABLE_START, 0.0), (rise, vdd)])
+    reset = step_points(0.0, [(ENABLE_START, vdd), (rise + RESET_AFTER_ENABLE, 0.0)])
+    onset = rise + READY
+    sources = stimulus.source_lines([(BURST_PEAK, onset)], noise="verify")
+    time, out, _ = simulate(setup, f"enable_{code}", code, sources, enable, reset,
+                            onset + 35 * NS, True)
+    return measure.detect_ns(time, out, vdd, onset, rise + RESET_AFTER_ENABLE + EDGE / 2)
+
+
+def rearm_run(setup, code):
+    vdd = setup.vdd
+    second = ONSET + REARM_GAP
+    sources = stimulus.source_lines([(BURST_PEAK, ONSET), (BURST_PEAK, second)], noise="verify")
+    time, out, _ = simulate(setup, f"rearm_{code}", code, sources, enable_on(vdd),
+                            reset_pulse(vdd), second + 35 * NS, False)
+    return measure.rearm_ns(time, out, vdd, second, RELEASE)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+def figure(name, value):
+    print(measure.format_figure(name, value))
+
+
+def bench_trim(setup):
+    result = find_code(setup)
+    figure("code", result.code)
+    delay, offset = detect(setup, result.code, BURST_PEAK)
+    if delay is None:
+        raise BenchError(f"no detection of a {BURST_PEAK * 1e3:.0f} mV burst at code {result.code}")
+    figure("detect_ns", delay)
+    figure("quiet_ns", probe(setup, result.code, "verify", QUIET_LENGTH))
+    figure("offset_mv", offset * 1e3)
+
+
+def bench_threshold(setup):
+    result = find_code(setup)
+    figure("code", result.code)
+    figure("threshold_mv", threshold(setup, result.code))
+
+
+def bench_spread(setup):
+    figure("threshold_mv", threshold(setup, UNTRIMMED_CODE))
+
+
+def bench_enable(setup):
+    result = find_code(setup)
+    figure("code", result.code)
+    delay = enable_run(setup, result.code)
+    if delay is None:
+        raise BenchError("OUT never rose in the enable run")
+    figure("detect_ns", delay)
+
+
+def bench_rearm(setup):
+    result = find_code(setup)
+    figure("code", result.code)
+    delay = rearm_run(setup, result.code)
+    if delay is None:
+        raise BenchError("OUT did not rise, fall and rise again in the rearm run")
+    figure("detect_ns", delay)
+
+
+BENCHES = {
+    "trim": bench_trim,
+    "threshold": bench_threshold,
+    "spread": bench_spread,
+    "enable": bench_enable,
+    "rearm": bench_rearm,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kansrd.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        setup = Setup()
+        BENCHES[args.bench](setup)
+    except (BenchError, measure.MeasureError, trim.TrimError, ValueError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

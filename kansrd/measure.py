@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# measure.py  edges and figures from ngspice waveform files
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, columns=1):
+    """Time and values from an ngspice wrdata file of `columns` vectors."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: expected {2 * columns} columns and two rows or more, "
+                           f"got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return time, [data[:, 2 * i + 1] for i in range(columns)]
+
+
+def first_crossing(time, value, level, rising=True, after=0.0):
+    """Interpolated time of the first crossing of level after `after`, or None."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value > level
+    for i in range(1, len(time)):
+        if time[i] < after:
+            continue
+        if rising and above[i] and not above[i - 1]:
+            pass
+        elif not rising and above[i - 1] and not above[i]:
+            pass
+        else:
+            continue
+        span = value[i] - value[i - 1]
+        share = (level - value[i - 1]) / span if span else 0.0
+        return max(float(time[i - 1] + share * (time[i] - time[i - 1])), after)
+    return None
+
+
+def first_transition(time, value, level, after=0.0):
+    """Earliest crossing of level in either direction after `after`, or None."""
+    edges = [first_crossing(time, value, level, rising, after) for rising in (True, False)]
+    edges = [edge for edge in edges if edge is not None]
+    return min(edges) if edges else None
+
+
+def detect_ns(time, out, vdd, onset, release):
+    """Burst onset to the first rise of OUT after reset release, in ns.
+
+    A rise before the onset (a false regeneration) reads negative.
+    Returns None when OUT never rises.
+    """
+    edge = first_crossing(time, out, vdd / 2, rising=True, after=release)
+    if edge is None:
+        return None
+    return (edge - onset) * 1e9
+
+
+def quiet_ns(time, out, vdd, release, length):
+    """Reset release to the first transition of OUT, or the run's length."""
+    if time[-1] < release + length - 1e-12:
+        edge = first_transition(time, out, vdd / 2, after=release)
+        if edge is None:
+            raise MeasureError(f"run ended at {time[-1] * 1e9:.3f} ns with no transition, "
+                               f"before its length of {length * 1e9:.3f} ns")
+        return (edge - release) * 1e9
+    edge = first_transition(time, out, vdd / 2, after=release)
+    if edge is None or edge > release + length:
+        return length * 1e9
+    return (edge - release) * 1e9
+
+
+def rearm_ns(time, out, vdd, onset, release):
+    """Second burst's onset to the first rise of OUT after OUT's first fall."""
+    first_rise = first_crossing(time, out, vdd / 2, rising=True, after=release)
+    if first_rise is None:
+        return None
+    fall = first_crossing(time, out, vdd / 2, rising=False, after=first_rise)
+    if fall is None:
+        return None
+    edge = first_crossing(time, out, vdd / 2, rising=True, after=fall)
+    if edge is None:
+        return None
+    return (edge - onset) * 1e9
+
+
+def format_figure(name, value):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{name} has no finite value")
+    return f"{name} = {value:.4g}"

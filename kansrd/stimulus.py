@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# stimulus.py  burst and seeded noise sources for testbenches
+# ----------------------------------------------------------------------------
+import math
+import zlib
+
+import numpy as np
+
+CARRIER_HZ = 4.1e9
+BURST_S = 5e-9
+EDGE_S = 300e-12
+NOISE_RMS_V = 8e-3
+NOISE_TONES = 400
+NOISE_SPACING_HZ = 5e6
+NOISE_LOW_HZ = 3e9
+NOISE_SEEDS = ("trim", "verify")
+
+
+def seed_number(name):
+    """Fixed integer seed for a named noise record."""
+    if name not in NOISE_SEEDS:
+        raise ValueError(f"unknown noise seed {name!r}")
+    return zlib.crc32(name.encode())
+
+
+def noise_tones(name, rms=NOISE_RMS_V):
+    """Frequencies, amplitudes and phases of one noise record.
+
+    The tones sit 5 MHz apart in the middle of their bins, so the record
+    repeats every 200 ns and its rms over any whole period is exactly rms.
+    """
+    if rms < 0:
+        raise ValueError("noise rms must not be negative")
+    rng = np.random.default_rng(seed_number(name))
+    frequencies = NOISE_LOW_HZ + (np.arange(NOISE_TONES) + 0.5) * NOISE_SPACING_HZ
+    amplitudes = rng.rayleigh(1.0, NOISE_TONES)
+    phases = rng.uniform(0.0, 2 * math.pi, NOISE_TONES)
+    amplitudes *= rms / math.sqrt(np.sum(amplitudes**2) / 2)
+    return frequencies, amplitudes, phases
+
+
+def noise_value(name, time, rms=NOISE_RMS_V):
+    frequencies, amplitudes, phases = noise_tones(name, rms)
+    time = np.asarray(time, dtype=float)
+    return np.sum(amplitudes[:, None] * np.sin(2 * math.pi * frequencies[:, None] * time[None, :]
+                                               + phases[:, None]), axis=0)
+
+
+def window_value(time, onset):
+    """Raised-cosine gate: 300 ps rise, flat top, 300 ps fall, 5 ns in all."""
+    time = np.asarray(time, dtype=float) - onset
+    rise = 0.5 * (1 - np.cos(math.pi * time / EDGE_S))
+    fall = 0.5 * (1 + np.cos(math.pi * (time - (BURST_S - EDGE_S)) / EDGE_S))
+    return np.where(time < 0, 0.0,
+                    np.where(time < EDGE_S, rise,
+                             np.where(time < BURST_S - EDGE_S, 1.0,
+                                      np.where(time < BURST_S, fall, 0.0))))
+
+
+def burst_value(time, peak, onset):
+    time = np.asarray(time, dtype=float)
+    return peak * np.sin(2 * math.pi * CARRIER_HZ * (time - onset)) * window_value(time, onset)
+
+
+def burst_expression(peak, onset):
+    """ngspice expression of one burst, starting at a zero crossing."""
+    if peak < 0:
+        raise ValueError("burst peak must not be negative")
+    if peak == 0:
+        return "0"
+    w = 2 * math.pi * CARRIER_HZ
+    k = math.pi / EDGE_S
+    top = onset + BURST_S - EDGE_S
+    end = onset + BURST_S
+    gate = (f"(time<{onset:.6e} ? 0 : time<{onset + EDGE_S:.6e} ? 0.5*(1-cos({k:.9e}*(time-{onset:.6e}))) : "
+            f"time<{top:.6e} ? 1 : time<{end:.6e} ? 0.5*(1+cos({k:.9e}*(time-{top:.6e}))) : 0)")
+    return f"{peak:.6e}*sin({w:.9e}*(time-{onset:.6e}))*{gate}"
+
+
+def noise_lines(node, name, rms=NOISE_RMS_V):
+    """Behavioural source lines for a noise record, one tone a line."""
+    frequencies, amplitudes, phases = noise_tones(name, rms)
+    lines = [f"BNOISE {node} 0 V = 0"]
+    for f, a, p in zip(frequencies, amplitudes, phases):
+        lines.append(f"+ + {a:.6e}*sin({2 * math.pi * f:.10e}*time+{p:.6f})")
+    return lines
+
+
+def source_lines(peaks_onsets=(), noise=None, rms=NOISE_RMS_V):
+    """Differential 100 ohm source driving INP and INN.
+
+    peaks_onsets lists (peak, onset) bursts; peaks are open-circuit
+    differential volts. noise names a seed, or None for no noise.
+    """
+    bursts = [burst_expression(peak, onset) for peak, onset in peaks_onsets]
+    signal = " + ".join(bursts) if bursts else "0"
+    lines = [f"BBURST SB 0 V = {signal}"]
+    if noise is None:
+        lines.append("VNOISE SZ 0 0")
+    else:
+        lines += noise_lines("SZ", noise, rms)
+    lines += [
+        "BSP SP 0 V = 0.5*(v(SB)+v(SZ))",
+        "BSN SN 0 V = -0.5*(v(SB)+v(SZ))",
+        "RSP SP INP 50",
+        "RSN SN INN 50",
+    ]
+    return lines

@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# test_bench.py  command-bench decks and searches
+# ----------------------------------------------------------------------------
+import pytest
+
+from kansrd import bench
+
+
+@pytest.fixture
+def setup(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice", "kansrd.sp"):
+        (tmp_path / name).write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.setenv("KANSRD_TOP", str(tmp_path / "kansrd.sp"))
+    return bench.Setup()
+
+
+def trim_levels(text):
+    levels = {}
+    for line in text.splitlines():
+        if line.startswith("VT"):
+            name, _, _, value = line.split()
+            levels[int(name[2])] = float(value)
+    return levels
+
+
+@pytest.mark.parametrize("code, expected", [(8, {3: 1.08, 2: 0, 1: 0, 0: 0}),
+                                            (1, {3: 0, 2: 0, 1: 0, 0: 1.08}),
+                                            (6, {3: 0, 2: 1.08, 1: 1.08, 0: 0})])
+def test_trim_pins_follow_code(setup, code, expected):
+    text = bench.deck_text(setup, "t", code, [], [(0, 1.08)], [(0, 0)], 1e-9, False)
+    assert trim_levels(text) == expected
+
+
+def test_reset_pulse_edges(setup):
+    points = bench.reset_pulse(1.2)
+    assert points[0] == (0.0, 0.0)
+    assert (bench.RESET_RISE + bench.EDGE, 1.2) in points
+    assert points[-1] == (bench.RESET_FALL + bench.EDGE, 0.0)
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.Setup()
+
+
+def test_missing_header_file_fails(setup, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    with pytest.raises(bench.BenchError):
+        bench.Setup()
+
+
+@pytest.mark.parametrize("true_mv", [12.3, 23.4, 41.0, 59.0])
+def test_threshold_bisection(setup, monkeypatch, true_mv):
+    calls = []
+
+    def fake_detect(setup, code, peak, stop=None, noise=None):
+        calls.append(peak)
+        return (10.0 if peak * 1e3 >= true_mv else None), 0.0
+
+    monkeypatch.setattr(bench, "detect", fake_detect)
+    found = bench.threshold(setup, 8)
+    assert true_mv <= found <= true_mv + 0.5
+    assert len(calls) == bench.SEARCH_RUNS
+
+
+def test_threshold_late_detection_is_a_miss(setup, monkeypatch):
+    monkeypatch.setattr(bench, "detect", lambda setup, code, peak, stop=None, noise=None:
+                        (31.0 if peak > 0.03 else None, 0.0))
+    with pytest.raises(bench.BenchError):
+        bench.threshold(setup, 8)
+
+
+def test_threshold_none_detected_fails(setup, monkeypatch):
+    monkeypatch.setattr(bench, "detect", lambda *args, **kwargs: (None, 0.0))
+    with pytest.raises(bench.BenchError):
+        bench.threshold(setup, 8)

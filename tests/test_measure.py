@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  edges and figures
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from kansrd import measure
+
+VDD = 1.2
+
+
+def ramp_out(times_levels, step=10e-12, stop=100e-9):
+    time = np.arange(0, stop, step)
+    out = np.zeros_like(time)
+    for start, level in times_levels:
+        out[time >= start] = level
+    return time, out
+
+
+def test_crossing_interpolates():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 0.0, 1.0])
+    assert measure.first_crossing(time, value, 0.25) == pytest.approx(1.25)
+    assert measure.first_crossing(time, value, 0.25, rising=False) is None
+
+
+def test_falling_edge_is_not_taken_for_rising():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([1.0, 0.0, 0.0, 1.0])
+    assert measure.first_crossing(time, value, 0.5) == pytest.approx(2.5)
+    assert measure.first_crossing(time, value, 0.5, rising=False) == pytest.approx(0.5)
+
+
+def test_detect_ns_known_answer():
+    time, out = ramp_out([(40e-9, VDD)])
+    assert measure.detect_ns(time, out, VDD, 25e-9, 21e-9) == pytest.approx(15.0, abs=0.02)
+
+
+def test_detect_before_onset_reads_negative():
+    time, out = ramp_out([(22e-9, VDD)])
+    assert measure.detect_ns(time, out, VDD, 25e-9, 21e-9) == pytest.approx(-3.0, abs=0.02)
+
+
+def test_detect_ignores_rise_during_reset():
+    time, out = ramp_out([(5e-9, VDD), (10e-9, 0.0), (44e-9, VDD)])
+    assert measure.detect_ns(time, out, VDD, 25e-9, 21e-9) == pytest.approx(19.0, abs=0.02)
+
+
+def test_quiet_ns_full_length():
+    time, out = ramp_out([], stop=202e-9)
+    assert measure.quiet_ns(time, out, VDD, 21e-9, 180e-9) == pytest.approx(180.0)
+
+
+def test_quiet_ns_first_transition():
+    time, out = ramp_out([(91e-9, VDD)], stop=92e-9)
+    assert measure.quiet_ns(time, out, VDD, 21e-9, 180e-9) == pytest.approx(70.0, abs=0.02)
+
+
+def test_quiet_ns_run_cut_short_fails():
+    time, out = ramp_out([], stop=60e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.quiet_ns(time, out, VDD, 21e-9, 180e-9)
+
+
+def test_rearm_takes_rise_after_first_fall():
+    time, out = ramp_out([(40e-9, VDD), (120e-9, 0.0), (238e-9, VDD)], stop=260e-9)
+    assert measure.rearm_ns(time, out, VDD, 225e-9, 21e-9) == pytest.approx(13.0, abs=0.02)
+
+
+def test_rearm_without_fall_is_none():
+    time, out = ramp_out([(40e-9, VDD)], stop=260e-9)
+    assert measure.rearm_ns(time, out, VDD, 225e-9, 21e-9) is None
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0\n1e-9 oops\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+    path.write_text("0 0 1\n1e-9 0 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_reads_two_vectors(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    time, (first, second) = measure.read_wrdata(path, columns=2)
+    assert list(first) == [1, 3] and list(second) == [2, 4]
+
+
+def test_figure_refuses_missing_value():
+    with pytest.raises(measure.MeasureError):
+        measure.format_figure("detect_ns", None)
+    assert measure.format_figure("detect_ns", 12.345) == "detect_ns = 12.35"

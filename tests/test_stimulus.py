@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# test_stimulus.py  burst and noise sources
+# ----------------------------------------------------------------------------
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from kansrd import stimulus
+
+
+def test_noise_rms_is_exact_over_one_period():
+    time = np.arange(0, 200e-9, 5e-12)
+    value = stimulus.noise_value("trim", time)
+    assert math.sqrt(np.mean(value**2)) == pytest.approx(8e-3, rel=1e-3)
+
+
+def test_noise_band_edges():
+    frequencies, amplitudes, _ = stimulus.noise_tones("verify")
+    assert len(frequencies) == 400
+    assert frequencies[0] > 3e9 and frequencies[-1] < 5e9
+    assert np.all(np.diff(frequencies) == pytest.approx(5e6))
+    assert np.all(amplitudes > 0)
+
+
+def test_named_seeds_repeat_and_differ():
+    time = np.linspace(0, 50e-9, 2001)
+    trim = stimulus.noise_value("trim", time)
+    assert np.array_equal(trim, stimulus.noise_value("trim", time))
+    verify = stimulus.noise_value("verify", time)
+    assert abs(np.corrcoef(trim, verify)[0, 1]) < 0.2
+
+
+def test_unknown_seed_fails():
+    with pytest.raises(ValueError):
+        stimulus.noise_tones("nosuchseed")
+
+
+def test_burst_shape():
+    onset = 10e-9
+    time = np.arange(0, 20e-9, 1e-12)
+    value = stimulus.burst_value(time, 40e-3, onset)
+    assert np.max(np.abs(value)) == pytest.approx(40e-3, rel=1e-3)
+    alive = time[np.abs(value) > 1e-6]
+    assert alive[0] == pytest.approx(onset, abs=30e-12)
+    assert alive[-1] == pytest.approx(onset + 5e-9, abs=30e-12)
+    # starts at a zero crossing and rises
+    assert value[np.searchsorted(time, onset + 0.05e-9)] > 0
+
+
+def test_burst_expression_in_ngspice(tmp_path):
+    onset = 3e-9
+    deck = "\n".join([
+        "burst expression",
+        f"B1 a 0 V = {stimulus.burst_expression(20e-3, onset)}",
+        "R1 a 0 1k",
+        ".control",
+        "tran 2p 10n 0 2p",
+        "wrdata wave.txt v(a)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (tmp_path / "b.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "b.sp"], cwd=tmp_path, check=True, capture_output=True)
+    data = np.loadtxt(tmp_path / "wave.txt")
+    expected = stimulus.burst_value(data[:, 0], 20e-3, onset)
+    assert np.max(np.abs(data[:, 1] - expected)) < 2e-4
+
+
+def test_negative_burst_fails():
+    with pytest.raises(ValueError):
+        stimulus.burst_expression(-1e-3, 0)
+
+
+def test_source_is_differential():
+    lines = stimulus.source_lines([(40e-3, 25e-9)], noise="trim")
+    text = "\n".join(lines)
+    assert "BSP SP 0 V = 0.5*(v(SB)+v(SZ))" in text
+    assert "BSN SN 0 V = -0.5*(v(SB)+v(SZ))" in text
+    assert sum(line.startswith("+ + ") for line in lines) == 400
