@@ -8,45 +8,45 @@
 * SQ1, squares VX
 * ----------------------------------------------------------------------------
 * signal pair on DN, reference pair on DP, so energy lifts DP - DN
-XM1   DN   VXP  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
-XM2   DN   VXN  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
-XM3   DP   VXC  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
-XM4   DP   VXC  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
-* 100 uA, 25 uA a device
-XMT1  S1   VBN  VSS  VSS  sg13_lv_nmos w=10u   l=0.5u ng=10
+XM1   DN   VXP  S1   VSS  sg13_lv_nmos w=6u    l=0.3u ng=3
+XM2   DN   VXN  S1   VSS  sg13_lv_nmos w=6u    l=0.3u ng=3
+XM3   DP   VXC  S1   VSS  sg13_lv_nmos w=6u    l=0.3u ng=3
+XM4   DP   VXC  S1   VSS  sg13_lv_nmos w=6u    l=0.3u ng=3
+* 150 uA, 37.5 uA a device
+XMT1  S1   VBN  VSS  VSS  sg13_lv_nmos w=15u   l=0.5u ng=15
 
 * ----------------------------------------------------------------------------
 * SQ2, squares U = GP - GN, base and trim slices
 * ----------------------------------------------------------------------------
 * base is ten slice units, slice 0 one unit, slice 1 two units
-XM5   DN   GP   S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
-XM6   DN   GN   S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
-XM7   DP   VB2  S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
-XM8   DP   VB2  S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
-XM9   DN   S0P  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
-XM10  DN   S0N  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
-XM11  DP   VB2  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
-XM12  DP   VB2  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
-XM13  DN   S1P  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-XM14  DN   S1N  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-XM15  DP   VB2  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-XM16  DP   VB2  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-* 60 uA over 31.2 um of slices
-XMT2  S2   VBN  VSS  VSS  sg13_lv_nmos w=6u    l=0.5u ng=6
+XM5   DN   GP   S2   VSS  sg13_lv_nmos w=12u   l=1u   ng=4
+XM6   DN   GN   S2   VSS  sg13_lv_nmos w=12u   l=1u   ng=4
+XM7   DP   VB2  S2   VSS  sg13_lv_nmos w=12u   l=1u   ng=4
+XM8   DP   VB2  S2   VSS  sg13_lv_nmos w=12u   l=1u   ng=4
+XM9   DN   S0P  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
+XM10  DN   S0N  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
+XM11  DP   VB2  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
+XM12  DP   VB2  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
+XM13  DN   S1P  S2   VSS  sg13_lv_nmos w=2.4u  l=1u   ng=2
+XM14  DN   S1N  S2   VSS  sg13_lv_nmos w=2.4u  l=1u   ng=2
+XM15  DP   VB2  S2   VSS  sg13_lv_nmos w=2.4u  l=1u   ng=2
+XM16  DP   VB2  S2   VSS  sg13_lv_nmos w=2.4u  l=1u   ng=2
+* 120 uA over 62.4 um of slices
+XMT2  S2   VBN  VSS  VSS  sg13_lv_nmos w=12u   l=0.5u ng=12
 
 * ----------------------------------------------------------------------------
 * shared load and integrator
 * ----------------------------------------------------------------------------
-* fixed part 60 uA a side, CMFB part trims the rest
-XMP1  DP   VBP  VDD  VDD  sg13_lv_pmos w=12u   l=0.5u ng=6
-XMP2  DN   VBP  VDD  VDD  sg13_lv_pmos w=12u   l=0.5u ng=6
-XMP3  DP   VCMG VDD  VDD  sg13_lv_pmos w=4u    l=0.5u ng=2
-XMP4  DN   VCMG VDD  VDD  sg13_lv_pmos w=4u    l=0.5u ng=2
-* 16 kohm halves set the gain and sense the common mode
-XRH1  DP   DM   VSS  rppd w=0.5u l=30.8u b=0
-XRH2  DN   DM   VSS  rppd w=0.5u l=30.8u b=0
-* tau = 2 x 16k x 0.125p = 4 ns
-XCD   DP   DN   cap_cmim w=9.1u l=9.1u
+* fixed part 110 uA a side, CMFB part trims the rest
+XMP1  DP   VBP  VDD  VDD  sg13_lv_pmos w=22u   l=0.5u ng=11
+XMP2  DN   VBP  VDD  VDD  sg13_lv_pmos w=22u   l=0.5u ng=11
+XMP3  DP   VCMG VDD  VDD  sg13_lv_pmos w=8u    l=0.5u ng=4
+XMP4  DN   VCMG VDD  VDD  sg13_lv_pmos w=8u    l=0.5u ng=4
+* 9 kohm halves set the gain and sense the common mode
+XRH1  DP   DM   VSS  rppd w=0.5u l=17.3u b=0
+XRH2  DN   DM   VSS  rppd w=0.5u l=17.3u b=0
+* tau comes from 9 kohm and the node's own capacitance, mostly the
+* amplifier's input pair with its Miller share, about 0.45 pF a side
 
 * ----------------------------------------------------------------------------
 * common-mode feedback, DM to 0.68 VDD
@@ -77,12 +77,12 @@ XCH   VHI  VSS  cap_cmim w=6u l=6u
 XCL   VLO  VSS  cap_cmim w=6u l=6u
 
 * ----------------------------------------------------------------------------
-* coupling RC, tau_c = 0.2p x 90k = 18 ns
+* coupling RC, tau_c = 0.29p x 61k = 18 ns
 * ----------------------------------------------------------------------------
-XCC1  VYP  GP   cap_cmim w=11.5u l=11.5u
-XCC2  VYN  GN   cap_cmim w=11.5u l=11.5u
-XRB1  GP   VB2  VSS  rppd w=0.5u l=173u b=0
-XRB2  GN   VB2  VSS  rppd w=0.5u l=173u b=0
+XCC1  VYP  GP   cap_cmim w=14u l=14u
+XCC2  VYN  GN   cap_cmim w=14u l=14u
+XRB1  GP   VB2  VSS  rppd w=0.5u l=117u b=0
+XRB2  GN   VB2  VSS  rppd w=0.5u l=117u b=0
 
 * ----------------------------------------------------------------------------
 * discharge network

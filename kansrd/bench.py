@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -57,6 +58,7 @@ class Setup:
                 raise BenchError(f"missing file {path}")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runs = 0
+        self.last_log = ""
 
 
 def pwl(points):
@@ -109,6 +111,7 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, ext
     lines += [
         f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         "wrdata wave.txt v(out)",
+        "rusage everything",
         ".endc",
         ".end",
     ]
@@ -137,6 +140,7 @@ def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise):
     if offset is None:
         raise BenchError(f"no operating point offset in {folder / 'run.log'}")
     time, (out,) = measure.read_wrdata(folder / "wave.txt")
+    setup.last_log = text
     return time, out, offset
 
 
@@ -224,12 +228,12 @@ def figure(name, value):
 def bench_trim(setup):
     result = find_code(setup)
     figure("code", result.code)
+    figure("quiet_ns", probe(setup, result.code, "verify", QUIET_LENGTH))
     delay, offset = detect(setup, result.code, BURST_PEAK)
+    figure("offset_mv", offset * 1e3)
     if delay is None:
         raise BenchError(f"no detection of a {BURST_PEAK * 1e3:.0f} mV burst at code {result.code}")
     figure("detect_ns", delay)
-    figure("quiet_ns", probe(setup, result.code, "verify", QUIET_LENGTH))
-    figure("offset_mv", offset * 1e3)
 
 
 def bench_threshold(setup):
@@ -251,6 +255,37 @@ def bench_enable(setup):
     figure("detect_ns", delay)
 
 
+def bench_cost(setup):
+    """One 180 ns noisy probe at code 8, with its time points and CPU time."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    quiet = probe(setup, UNTRIMMED_CODE, "verify", QUIET_LENGTH)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    points = None
+    for line in setup.last_log.splitlines():
+        if line.startswith("Transient timepoints"):
+            points = float(line.split("=")[1])
+    if points is None:
+        raise BenchError("no transient time points in the probe log")
+    figure("quiet_ns", quiet)
+    figure("time_points", points)
+    figure("cpu_s", cpu)
+
+
+def bench_longburst(setup):
+    """A 1 us burst, then a 40 mV burst 200 ns after its end, at the trimmed code."""
+    result = find_code(setup)
+    figure("code", result.code)
+    vdd = setup.vdd
+    second = ONSET + 1000 * NS + REARM_GAP
+    sources = stimulus.source_lines([(BURST_PEAK, ONSET, 1000 * NS), (BURST_PEAK, second)])
+    time, out, _ = simulate(setup, f"longburst_{result.code}", result.code, sources, enable_on(vdd),
+                            reset_pulse(vdd), second + 35 * NS, False)
+    delay = measure.rearm_ns(time, out, vdd, second, RELEASE)
+    if delay is None:
+        raise BenchError("OUT did not rise, fall and rise again after the long burst")
+    figure("detect_ns", delay)
+
+
 def bench_rearm(setup):
     result = find_code(setup)
     figure("code", result.code)
@@ -266,6 +301,8 @@ BENCHES = {
     "spread": bench_spread,
     "enable": bench_enable,
     "rearm": bench_rearm,
+    "cost": bench_cost,
+    "longburst": bench_longburst,
 }
 
 

@@ -46,32 +46,34 @@ def noise_value(name, time, rms=NOISE_RMS_V):
                                                + phases[:, None]), axis=0)
 
 
-def window_value(time, onset):
-    """Raised-cosine gate: 300 ps rise, flat top, 300 ps fall, 5 ns in all."""
+def window_value(time, onset, length=BURST_S):
+    """Raised-cosine gate: 300 ps rise, flat top, 300 ps fall, `length` in all."""
     time = np.asarray(time, dtype=float) - onset
     rise = 0.5 * (1 - np.cos(math.pi * time / EDGE_S))
-    fall = 0.5 * (1 + np.cos(math.pi * (time - (BURST_S - EDGE_S)) / EDGE_S))
+    fall = 0.5 * (1 + np.cos(math.pi * (time - (length - EDGE_S)) / EDGE_S))
     return np.where(time < 0, 0.0,
                     np.where(time < EDGE_S, rise,
-                             np.where(time < BURST_S - EDGE_S, 1.0,
-                                      np.where(time < BURST_S, fall, 0.0))))
+                             np.where(time < length - EDGE_S, 1.0,
+                                      np.where(time < length, fall, 0.0))))
 
 
-def burst_value(time, peak, onset):
+def burst_value(time, peak, onset, length=BURST_S):
     time = np.asarray(time, dtype=float)
-    return peak * np.sin(2 * math.pi * CARRIER_HZ * (time - onset)) * window_value(time, onset)
+    return peak * np.sin(2 * math.pi * CARRIER_HZ * (time - onset)) * window_value(time, onset, length)
 
 
-def burst_expression(peak, onset):
+def burst_expression(peak, onset, length=BURST_S):
     """ngspice expression of one burst, starting at a zero crossing."""
     if peak < 0:
         raise ValueError("burst peak must not be negative")
+    if length < 2 * EDGE_S:
+        raise ValueError("burst shorter than its two edges")
     if peak == 0:
         return "0"
     w = 2 * math.pi * CARRIER_HZ
     k = math.pi / EDGE_S
-    top = onset + BURST_S - EDGE_S
-    end = onset + BURST_S
+    top = onset + length - EDGE_S
+    end = onset + length
     gate = (f"(time<{onset:.6e} ? 0 : time<{onset + EDGE_S:.6e} ? 0.5*(1-cos({k:.9e}*(time-{onset:.6e}))) : "
             f"time<{top:.6e} ? 1 : time<{end:.6e} ? 0.5*(1+cos({k:.9e}*(time-{top:.6e}))) : 0)")
     return f"{peak:.6e}*sin({w:.9e}*(time-{onset:.6e}))*{gate}"
@@ -89,10 +91,10 @@ def noise_lines(node, name, rms=NOISE_RMS_V):
 def source_lines(peaks_onsets=(), noise=None, rms=NOISE_RMS_V):
     """Differential 100 ohm source driving INP and INN.
 
-    peaks_onsets lists (peak, onset) bursts; peaks are open-circuit
-    differential volts. noise names a seed, or None for no noise.
+    peaks_onsets lists (peak, onset) or (peak, onset, length) bursts; peaks
+    are open-circuit differential volts. noise names a seed, or None.
     """
-    bursts = [burst_expression(peak, onset) for peak, onset in peaks_onsets]
+    bursts = [burst_expression(*burst) for burst in peaks_onsets]
     signal = " + ".join(bursts) if bursts else "0"
     lines = [f"BBURST SB 0 V = {signal}"]
     if noise is None:

@@ -79,3 +79,12 @@ def test_source_is_differential():
     assert "BSP SP 0 V = 0.5*(v(SB)+v(SZ))" in text
     assert "BSN SN 0 V = -0.5*(v(SB)+v(SZ))" in text
     assert sum(line.startswith("+ + ") for line in lines) == 400
+
+
+def test_long_burst_length():
+    time = np.arange(0, 1.2e-6, 20e-12)
+    value = stimulus.burst_value(time, 40e-3, 10e-9, 1e-6)
+    alive = time[np.abs(value) > 1e-6]
+    assert alive[-1] == pytest.approx(1.01e-6, abs=40e-12)
+    with pytest.raises(ValueError):
+        stimulus.burst_expression(40e-3, 0, 0.5e-9)

@@ -1,0 +1,155 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings on the kansrd plan
+.. ----------------------------------------------------------------------------
+
+================================
+kansrd design review findings
+================================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before circuit work, by
+hand calculation only, and a second set of cases was worked through later.
+Each finding below gives the failing case, its severity, the fix and the
+test or run that covers it. A finding whose test does not exist yet says so.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - SQ2 driven single-ended by VY against its low-passed copy has a linear
+       term whose loop gain makes idle unstable, so OUT fires on no signal at
+       every code.
+     - serious
+     - VY is differential and SQ2 is driven by plus and minus U/2 through the
+       coupling capacitors, so the linear terms cancel.
+     - Block bench ``sq2`` prints SQ2's output for +U and -U. Rows quiet and
+       detect_typical.
+   * - R2
+     - Noise as a PWL file sets a breakpoint at every point and cuts the step
+       to 0.5 ps, so one trim bench passes the 30 minute bench limit.
+     - serious
+     - Noise is a seeded sum of 400 tones in a behavioural source, with no
+       breakpoints, and each probe stops at OUT's first transition.
+     - The 180 ns noisy probe recorded in doc/cpu_time.rst, from which every
+       bench's minutes are set.
+   * - R3
+     - A trim that adds SQ2 tail current lowers the loop product, because a
+       square-law squarer's output does not depend on its tail current.
+     - serious
+     - The trim switches device ratios: amplifier load segments for the two
+       MSBs, SQ2 slices for the two LSBs.
+     - ``make blocks`` prints the loop figure at every code. Rows threshold
+       and quiet.
+   * - R4
+     - The untrimmed loop product spreads more than a 2:1 trim range over the
+       corners, so every code fires at ss_cold.
+     - serious
+     - Sixteen codes in steps of about 9% over 3.6:1.
+     - ``make blocks`` spread table. The trim bench flags a range end.
+   * - R5
+     - When every probe fires the search never probes code 0 and prints 0 as
+       valid, and a quiet code 15 is returned as 14 with no flag.
+     - serious
+     - Code 0 is probed when no bit was kept, and both ends print a flag.
+     - tests/test_trim.py.
+   * - R6
+     - Each detection walks the offset loop's hold node, and a run of ones
+       moves the idle far enough to upset SQ2's bias.
+     - serious
+     - SQ2 is AC-coupled, and the offset transconductor runs at one
+       sixteenth of its strength while OUT is high.
+     - ``make long-burst`` (1 us burst, then a 40 mV burst 200 ns later).
+   * - R7
+     - Freezing the offset loop while OUT is high deadlocks a cold start
+       whose offset holds VY above the slicer threshold.
+     - serious
+     - The loop slows to one sixteenth instead of stopping.
+     - Bench cold_start, from a hold capacitor at 0 V and at VDD.
+   * - R8
+     - A deck that starts with RST high leaves the hold node wherever the
+       operating point puts it, and VY steps past the unstable point at
+       release.
+     - serious
+     - Every deck takes its operating point with EN high, RST low and no
+       input, and applies RST in the transient.
+     - Rows quiet, quiet_mismatch and ready.
+   * - R9
+     - A single-ended VY must idle above the SQ2 tail's headroom, which is
+       above a half-supply slicer reference.
+     - serious
+     - VY is differential, the slicer has a built-in threshold, and SQ2's
+       gates are biased from a replica.
+     - Rows detect_typical, detect and quiet at ss_cold.
+   * - R10
+     - A noiseless enable bench passes a loop that has not settled after
+       reset release.
+     - moderate
+     - RST equalizes every loop state and is released 25 ns after EN, and the
+       enable bench runs with seeded noise.
+     - Row ready.
+   * - R11
+     - The closed-form threshold ignores the leak during the burst and reads
+       about 15% low.
+     - moderate
+     - The time constant is chosen from the integrated loop with seeded
+       noise.
+     - Rows threshold and threshold_low.
+   * - R12
+     - A back-off of one code thinner than the spread between two noise
+       records fails the verify seed in many runs.
+     - moderate
+     - Steps of about 9%, a 150 ns trim probe and a hold-out verify seed.
+     - Rows quiet and quiet_mismatch on the verify seed.
+   * - R13
+     - A discharge sink that can hold VY at a rail, or one too weak to stop a
+       second regeneration on the falling edge.
+     - moderate
+     - Current-limited source and sink steered onto SQ2's coupling nodes only
+       outside a 0.2 V window, so nothing flows at idle.
+     - Row rearm, where a second regeneration reads negative.
+   * - S1
+     - The RC only high-passed VY into SQ2 and put no leak on VY, so the loop
+       did not integrate and its budgets described another circuit.
+     - serious
+     - The squarers' shared load node integrates, with rppd halves and a
+       cap_cmim across it setting tau near 4 ns. SQ2's coupling time constant
+       is 18 ns, so U follows VY during a detection.
+     - ``make blocks`` prints tau. Rows detect_typical and quiet.
+   * - S2
+     - With RST held high the offset transconductor integrates its own
+       offset, and the hold node drifts for as long as reset lasts.
+     - serious
+     - The transconductor's output is switched off while RST is high, as when
+       EN is low.
+     - Not built yet as a row: a long-reset mismatch run is listed in
+       signoff/pending.
+   * - S3
+     - The enable bench powers down for 200 ns only, so it shows nothing
+       about hold-capacitor droop over a real sleep.
+     - moderate
+     - A guaranteed power-down time is to be stated and held in the enable
+       bench with large time steps.
+     - Not built yet, listed in signoff/pending.
+   * - S4
+     - Enable and rearm at a fixed code 8 miss what the trimmed code does at
+       the corners, and rearm without noise misses a noisy second
+       regeneration.
+     - moderate
+     - Both benches run the trim search first and use its code, and rearm
+       runs with the verify noise record throughout.
+     - Rows ready and rearm.
+   * - S5
+     - Unused SQ2 slices steered to VDD change the load current, which
+       cancels the LSB steps.
+     - moderate
+     - Unused slices keep their drains on the shared load and take the
+       replica bias on their gates, so only their signal is removed.
+     - ``make blocks`` prints the loop figure at all 16 codes.
