@@ -36,10 +36,10 @@ RSN   SN   INN  50
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(vdd)
 tran 10p 60n 0 10p
 let half = v(vdd)[0]/2
-meas tran rise_s when v(out)=half rise=1 td=21.05n
+meas tran rise_s when v(out)=$&half rise=1 td=21.05n
 let detect_ns = (rise_s - 25n)*1e9
 echo detect_ns = $&detect_ns
 .endc

@@ -8,40 +8,40 @@
 * SQ1, squares VX
 * ----------------------------------------------------------------------------
 * signal pair on DN, reference pair on DP, so energy lifts DP - DN
-XM1   DN   VXP  S1   VSS  sg13_lv_nmos w=6u    l=0.3u ng=3
-XM2   DN   VXN  S1   VSS  sg13_lv_nmos w=6u    l=0.3u ng=3
-XM3   DP   VXC  S1   VSS  sg13_lv_nmos w=6u    l=0.3u ng=3
-XM4   DP   VXC  S1   VSS  sg13_lv_nmos w=6u    l=0.3u ng=3
-* 150 uA, 37.5 uA a device
-XMT1  S1   VBN  VSS  VSS  sg13_lv_nmos w=15u   l=0.5u ng=15
+XM1   DN   VXP  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
+XM2   DN   VXN  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
+XM3   DP   VXC  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
+XM4   DP   VXC  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
+* 100 uA, 25 uA a device
+XMT1  S1   VBN  VSS  VSS  sg13_lv_nmos w=10u   l=0.5u ng=10
 
 * ----------------------------------------------------------------------------
 * SQ2, squares U = GP - GN, base and trim slices
 * ----------------------------------------------------------------------------
 * base is ten slice units, slice 0 one unit, slice 1 two units
-XM5   DN   GP   S2   VSS  sg13_lv_nmos w=12u   l=1u   ng=4
-XM6   DN   GN   S2   VSS  sg13_lv_nmos w=12u   l=1u   ng=4
-XM7   DP   VB2  S2   VSS  sg13_lv_nmos w=12u   l=1u   ng=4
-XM8   DP   VB2  S2   VSS  sg13_lv_nmos w=12u   l=1u   ng=4
-XM9   DN   S0P  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-XM10  DN   S0N  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-XM11  DP   VB2  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-XM12  DP   VB2  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-XM13  DN   S1P  S2   VSS  sg13_lv_nmos w=2.4u  l=1u   ng=2
-XM14  DN   S1N  S2   VSS  sg13_lv_nmos w=2.4u  l=1u   ng=2
-XM15  DP   VB2  S2   VSS  sg13_lv_nmos w=2.4u  l=1u   ng=2
-XM16  DP   VB2  S2   VSS  sg13_lv_nmos w=2.4u  l=1u   ng=2
-* 120 uA over 62.4 um of slices
-XMT2  S2   VBN  VSS  VSS  sg13_lv_nmos w=12u   l=0.5u ng=12
+XM5   DN   GP   S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
+XM6   DN   GN   S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
+XM7   DP   VB2  S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
+XM8   DP   VB2  S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
+XM9   DN   S0P  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
+XM10  DN   S0N  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
+XM11  DP   VB2  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
+XM12  DP   VB2  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
+XM13  DN   S1P  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
+XM14  DN   S1N  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
+XM15  DP   VB2  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
+XM16  DP   VB2  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
+* 60 uA over 31.2 um of slices
+XMT2  S2   VBN  VSS  VSS  sg13_lv_nmos w=6u    l=0.5u ng=6
 
 * ----------------------------------------------------------------------------
 * shared load and integrator
 * ----------------------------------------------------------------------------
-* fixed part 110 uA a side, CMFB part trims the rest
-XMP1  DP   VBP  VDD  VDD  sg13_lv_pmos w=22u   l=0.5u ng=11
-XMP2  DN   VBP  VDD  VDD  sg13_lv_pmos w=22u   l=0.5u ng=11
-XMP3  DP   VCMG VDD  VDD  sg13_lv_pmos w=8u    l=0.5u ng=4
-XMP4  DN   VCMG VDD  VDD  sg13_lv_pmos w=8u    l=0.5u ng=4
+* fixed part 40 uA a side, CMFB part trims the rest
+XMP1  DP   VBP  VDD  VDD  sg13_lv_pmos w=8u    l=0.5u ng=4
+XMP2  DN   VBP  VDD  VDD  sg13_lv_pmos w=8u    l=0.5u ng=4
+XMP3  DP   VCMG VDD  VDD  sg13_lv_pmos w=12u   l=0.5u ng=6
+XMP4  DN   VCMG VDD  VDD  sg13_lv_pmos w=12u   l=0.5u ng=6
 * 9 kohm halves set the gain and sense the common mode
 XRH1  DP   DM   VSS  rppd w=0.5u l=17.3u b=0
 XRH2  DN   DM   VSS  rppd w=0.5u l=17.3u b=0
