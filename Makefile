@@ -6,7 +6,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test pytest signoff pending clean
+BLOCKS  := benches/blocks/blocks.toml
+RECORD_CORNER ?= tt
+
+.PHONY: all build test pytest signoff pending clean blocks cpu-probe long-burst
 
 all: build signoff
 
@@ -33,6 +36,23 @@ signoff: pending
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Records outside CI, kept whether they pass or fail
+# ----------------------------------------------------------------------------
+define record
+	status=0; $(SIGNOFF) sim $(BLOCKS) $(2) --corner $(RECORD_CORNER) --out build/record_$(2) || status=$$?; \
+	$(PYTHON) -m kansrd.record $(1) build/record_$(2)/spec/$(2)/$(RECORD_CORNER)/command.log $$status $(3)
+endef
+
+blocks:
+	$(call record,blocks,loopgain,doc/records/blocks_$(RECORD_CORNER).txt)
+
+cpu-probe:
+	$(call record,cpu-probe,cost,doc/records/cpu_probe_$(RECORD_CORNER).txt)
+
+long-burst:
+	$(call record,long-burst,longburst,doc/records/long_burst_$(RECORD_CORNER).txt)
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ kansrd offset loop cold start
 * cold_start.sp  hold capacitor released from 0 V and from VDD
 * ----------------------------------------------------------------------------
 .include $ROOT/circuits/kansrd.sp
+.option klu
 
 VDD   VDD  0    {vdd}
 XDUT  INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD 0 kansrd
@@ -34,13 +35,13 @@ SPRE  PRE  xdut.xamp.hold SWC 0 SWPRE
 .control
 set num_threads=1
 save v(xdut.vyp) v(xdut.vyn) v(vdd)
-tran 1n 10u 0 5n
+tran 10n 4m 0 200n
 let avy = abs(v(xdut.vyp)-v(xdut.vyn))
 meas tran settle_low when avy=10m fall=last
 set settle_low_s = "$&settle_low"
 let high = v(vdd)[0]
 alter VIC dc = $&high
-tran 1n 10u 0 5n
+tran 10n 4m 0 200n
 let avy = abs(v(xdut.vyp)-v(xdut.vyn))
 meas tran settle_high when avy=10m fall=last
 let longer = ($settle_low_s + settle_high + abs($settle_low_s - settle_high))/2

@@ -3,6 +3,7 @@ kansrd supply current on and powered down
 * supply.sp  idle and powered-down current from a transient
 * ----------------------------------------------------------------------------
 .include $ROOT/circuits/kansrd.sp
+.option klu
 
 VDD   VDD  0    {vdd}
 XDUT  INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD 0 kansrd

@@ -104,23 +104,9 @@ XOA2    oo    VYN   ot    VSS     sg13_lv_nmos w=0.3u l=4u ng=1
 XOA3    oam   oam   VDD   VDD     sg13_lv_pmos w=1u l=12u ng=1
 XOA4    oo    oam   VDD   VDD     sg13_lv_pmos w=1u l=12u ng=1
 
-* tail, one slice while OUT is low and sixteen in series while OUT is high
+* tail, 1 um long while OUT is low and 16 um long while OUT is high
 XOT1    ot    ob3   ok1   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT2    ok1   ob3   ok2   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT3    ok2   ob3   ok3   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT4    ok3   ob3   ok4   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT5    ok4   ob3   ok5   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT6    ok5   ob3   ok6   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT7    ok6   ob3   ok7   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT8    ok7   ob3   ok8   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT9    ok8   ob3   ok9   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT10   ok9   ob3   ok10  VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT11   ok10  ob3   ok11  VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT12   ok11  ob3   ok12  VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT13   ok12  ob3   ok13  VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT14   ok13  ob3   ok14  VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT15   ok14  ob3   ok15  VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT16   ok15  ob3   ok16  VSS     sg13_lv_nmos w=1u l=1u ng=1
+XOT2    ok1   ob3   ok16  VSS     sg13_lv_nmos w=1u l=15u ng=1
 XOS1    ok1   outb  ok16  VSS     sg13_lv_nmos w=1u l=0.13u ng=1
 XOS2    ok16  on    VSS   VSS     sg13_lv_nmos w=1u l=0.13u ng=1
 

@@ -6,8 +6,8 @@ XBIAS  EN VBN VBP VDD VSS bias
 XIN    INP INN VXP VXN VXC VBN VDD VSS input_pair
 XCORE  VXP VXN VXC VYP VYN DP DN GP GN VB2 S0P S0N S1P S1N RST EN VBN VBP VDD VSS
 +      detector_core
-XAMP   DP DN VYP VYN OUT EN RST T3 T2 VBN VBP VDD VSS amplifier
-XTRIM  TRIM3 TRIM2 TRIM1 TRIM0 T3 T2 GP GN VB2 S0P S0N S1P S1N VDD VSS trim_dac
+XAMP   DP DN VYP VYN OUT EN RST TRIM3 TRIM2 VBN VBP VDD VSS amplifier
+XTRIM  TRIM1 TRIM0 GP GN VB2 S0P S0N S1P S1N VDD VSS trim_dac
 XSLICE VYP VYN EN OUT VBN VBP VDD VSS slicer
 
 * ----------------------------------------------------------------------------

@@ -30,16 +30,16 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - serious
      - VY is differential and SQ2 is driven by plus and minus U/2 through the
        coupling capacitors, so the linear terms cancel.
-     - Block bench ``sq2`` prints SQ2's output for +U and -U. Rows quiet and
-       detect_typical.
+     - The loop-gain bench prints SQ2's output for +U against -U (project
+       row sq2_symmetry). Rows quiet and detect_typical.
    * - R2
      - Noise as a PWL file sets a breakpoint at every point and cuts the step
        to 0.5 ps, so one trim bench passes the 30 minute bench limit.
      - serious
      - Noise is a seeded sum of 400 tones in a behavioural source, with no
        breakpoints, and each probe stops at OUT's first transition.
-     - The 180 ns noisy probe recorded in doc/cpu_time.rst, from which every
-       bench's minutes are set.
+     - The 180 ns noisy probe of ``make cpu-probe``, from which every bench's
+       minutes are set.
    * - R3
      - A trim that adds SQ2 tail current lowers the loop product, because a
        square-law squarer's output does not depend on its tail current.

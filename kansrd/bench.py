@@ -12,13 +12,13 @@ from . import measure, stimulus, trim
 
 NS = 1e-9
 RESET_RISE = 1 * NS
-RESET_FALL = 21 * NS
+RESET_FALL = 11 * NS
 EDGE = 100e-12
 RELEASE = RESET_FALL + EDGE / 2
 PROBE_LENGTH = 150 * NS
 QUIET_LENGTH = 180 * NS
-ONSET = 25 * NS
-DETECT_STOP = 60 * NS
+ONSET = 15 * NS
+DETECT_STOP = 50 * NS
 WINDOW = 30 * NS
 BURST_PEAK = 40e-3
 SEARCH_LOW = 10e-3
@@ -86,6 +86,7 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, ext
         f".include {setup.header}",
         f".include {setup.netlist}",
         f".include {setup.top}",
+        ".option klu",
         "VDD VDD 0 {vdd}",
         "XDUT INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD 0 kansrd",
         "COUT OUT 0 20f",

@@ -1,0 +1,86 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst  design failures met while building kansrd
+.. ----------------------------------------------------------------------------
+
+==============================
+kansrd design failure notes
+==============================
+
+1. Notes
+========
+
+Each note gives a failure met in simulation, its cause and the fix. Figures
+come from schematic runs at tt unless a corner is named.
+
+1.1 Discharge source and sink offset SQ2
+----------------------------------------
+A plain current source and sink on each coupling node, biased from VBP and
+VBN, left GP and GN 115 mV below the replica bias at tt. Their difference
+flows in the 90 kohm bias resistors. The network now steers a 5 uA sink in
+above VHI and a 5 uA source in below VLO through small differential pairs, so
+no standing current reaches the bias resistors. GP now sits within 1 mV of
+VB2.
+
+1.2 Integrator slowed by the amplifier's Miller capacitance
+-----------------------------------------------------------
+With 16 kohm halves and a 125 fF capacitor across the load, tau came out at
+11 ns instead of 4 ns. The amplifier's 100 um input pair adds about 0.45 pF a
+side once its gate-drain capacitance is multiplied by the stage gain. The
+explicit capacitor was removed and the halves cut to 9 kohm, which gives tau
+between 4 and 6.5 ns across the corners (``make blocks``).
+
+1.3 Shared-load common mode off target
+--------------------------------------
+The fixed PMOS part of the shared load, biased from VBP, and the squarer tails,
+biased from VBN, do not track, so the CMFB half saturated and DM sat 100 mV
+above 0.68 VDD. The fixed part was cut to 40 uA a side and the CMFB part
+given a mirror ratio of 6. The residual error at tt is about 45 mV, and the
+CMFB phase margin is 54 to 59 degrees over the three corners.
+
+1.4 Amplifier gain short with plain PMOS loads
+----------------------------------------------
+The input pair's output conductance was comparable to one over the averager
+half, which capped the gain near 6. The loads are now a cross-coupled mirror
+on taps of the rppd averager, whose negative conductance is set by the mirror
+ratio over the tap resistance. The trim bits switch extra mirror segments
+rather than averager segments, because a complementary switch at the
+averager's level is in subthreshold at ss_cold.
+
+1.5 Input pair gain below its budget
+------------------------------------
+Keeping VX at 0.72 V or more at ss_cold limits the load drop, and with the
+pair's output conductance and the SQ1 load the gain at 4.1 GHz is 1.9 to 2.5
+against a budget of 3. Width, length and current sweeps did not move it. The
+loss is taken up in SQ1's size and the loop gain, since signal and noise pass
+the same path.
+
+1.6 Bias current spread
+-----------------------
+The constant-gm reference scales as one over mobility times R squared, so the
+unit current is 30% low at ss_cold and 46% high at ff_hot. A larger K and
+longer mirrors cut the spread only a little. The remaining spread adds to the
+loop-gain spread that the trim must cover.
+
+1.7 Slicer with no pair that sees both inputs at ss_cold
+--------------------------------------------------------
+At 1.08 V no single NMOS or PMOS pair works over the whole VY common-mode
+range. The slicer makes two comparisons, a degenerated cross path against a
+divider reference and an NMOS pair with unequal tails, and OUT is high only
+when both agree. Each path errs towards high where it loses headroom, so the
+other one decides there.
+
+1.8 Precharge and power-down leakage in the bias block
+------------------------------------------------------
+An NMOS gate held at VDD as a precharge reservoir leaked about 4.5 nA/um2 at
+ff_hot. PMOS capacitors held in accumulation leak about 0.013 nA/um2 and are
+used instead. A PMOS header keeps the core's NMOS devices from seeing the
+whole supply when EN is low.
+
+1.9 Loop-gain spread beyond the trim range
+------------------------------------------
+The loop figure of ``make blocks`` at code 0 is 6.9 at ss_cold, 2.1 at tt and
+0.38 at ff_hot, a spread of 18 to 1 against a trim range of 3.5 to 4. The
+amplifier's mirror gain (24.7 at ss_cold, 12.2 at ff_hot) and the squarers'
+conversion gains both fall with temperature. At ss_cold the loop figure also
+falls from code 14 to code 15, because the mirror gain is close to its limit
+with both MSB segments on. This is open and listed in signoff/pending.

@@ -1,0 +1,90 @@
+# kansrd
+
+kansrd is a super-regenerative energy-detector macro on IHP SG13G2 for the
+3–5 GHz impulse-radio receiver of a low-rate sensor node. It takes the LNA's
+differential output and returns a rail-to-rail OOK bit when a burst arrives,
+with no resonator and no quench waveform. A dual squarer, an amplifier and an
+RC integrator sit in positive feedback: the loop gain rises with the signal,
+so noise decays while a burst regenerates. A 4-bit trim sets the loop gain,
+and a Python procedure finds its code.
+
+The principle follows the quench-free detector of *A burst-mode
+super-regenerative UWB transceiver for 3-5 GHz low-rate sensor networks*
+(Sections II.C and IV.B).
+
+## 1 Design
+
+```
+ INP,INN                                     +---- SQ2 <- [C, R to replica] <- VY
+    |                                        |      [discharge window source/sink]
+ [AC couple]-[input pair]-VX-[SQ1]-(shared load, CMFB, 9k||C)-[amplifier]-VYP,VYN-+-[slicer]-OUT
+                                                                  ^               |
+                                             offset gm-C, hold C -+---------------+
+ [bias: const-gm, start-up, precharge, EN]   [trim] <- TRIM[3:0]  (amplifier mirror segments, SQ2 slices)
+```
+
+The input pair amplifies the input to VX. SQ1 squares VX and SQ2 squares the
+coupled copy of VY (U = GP − GN). Both squarers sum their currents in one
+shared PMOS load, whose rppd halves and node capacitance form the integrator
+(tau near 4–6 ns). The amplifier turns the load's voltage into the
+differential VY, and SQ2's AC coupling (18 ns) closes the positive loop. The
+slicer compares VYP with VYN against a built-in threshold of about +0.3 V.
+
+| Cell | Contents |
+|---|---|
+| input_pair | cap_cmim coupling, rppd gate bias, NMOS pair with rppd loads |
+| detector_core | SQ1, SQ2 with trim slices, shared load with CMFB, coupling RC, discharge window, reset switches |
+| amplifier | cross-coupled mirror stage on an rppd averager, gain-trim segments, offset gm-C loop with hold capacitor, reset switch |
+| slicer | two-path comparator with a built-in threshold, inverter buffer |
+| bias | constant-gm reference with start-up, EN power-down and gate precharge |
+| trim_dac | pin buffers and the SQ2 slice switches |
+
+The pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) and ground |
+| INP, INN | input | RF input from the LNA, AC-coupled inside the macro |
+| EN | input | high: on. Low: powered down, OUT low, offset capacitor held |
+| RST | input | high: VY, the squarer outputs and SQ2's coupling nodes equalized |
+| TRIM[3:0] | input | loop-gain code, 0 least and 15 most sensitive |
+| OUT | output | OOK bit, CMOS levels, drives 20 fF |
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+Two commands do everything on a fresh machine of this project's kind:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the Python package and runs the sign-off on every configuration in signoff/ |
+| `make test` | runs the pytest suite and the sign-off, as CI does (`bash .ci/run` installs the Python packages of requirements.txt first) |
+
+The project needs `signoff`, the sign-off command installed on the machine,
+together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
+whose last line is `SIGNOFF PASS` is signed off. A run that ends in
+`SIGNOFF OPEN` has every failing item on the list in signoff/pending, which
+CI prints.
+
+Longer records run outside CI and are written to doc/records/ whether they
+pass or fail:
+
+| Target | Record |
+|---|---|
+| `make blocks` | block gains A, B, G, k, tau and the loop figure at every trim code |
+| `make cpu-probe` | time points and CPU seconds of one 180 ns noisy probe |
+| `make long-burst` | a 1 us burst, then a 40 mV burst 200 ns after its end |
+
+## 4 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, and the top cell kansrd |
+| benches/ | ngspice decks of the sign-off rows; benches/blocks/ has the block benches |
+| kansrd/ | stimulus, measurement, trim search and command benches (Python) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest suite; tests/faults/ holds planted faults |
+| doc/ | design review, design notes and records |
