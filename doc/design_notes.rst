@@ -84,3 +84,23 @@ amplifier's mirror gain (24.7 at ss_cold, 12.2 at ff_hot) and the squarers'
 conversion gains both fall with temperature. At ss_cold the loop figure also
 falls from code 14 to code 15, because the mirror gain is close to its limit
 with both MSB segments on. This is open and listed in signoff/pending.
+
+1.10 Cold start ends in a fast cycle at ss_cold
+-----------------------------------------------
+From a hold capacitor at 0 V, VY starts stuck high and the offset loop walks
+it down at one sixteenth of its rate. At ss_cold, 1.3 ms into the run, VY
+crosses the slicer threshold, the loop regenerates to 0.74 V, the hold node
+steps by 0.13 V within a few microseconds, and OUT then toggles faster than
+the simulator's time step can follow ("Timestep too small"). Smaller maximum
+steps, a looser reltol, trapezoidal integration and dropping KLU all stop at
+the same point, so the cycle is taken to be the circuit's own. It is open and
+listed in signoff/pending.
+
+1.11 No detection after re-enable
+---------------------------------
+In the enable bench the macro is powered down for 200 ns and enabled with RST
+held for 25 ns. After release, DP - DN settles near -13 mV and VY near
+-0.26 V at tt, and the 40 mV burst 50 ns after enable does not lift OUT
+within 35 ns at any corner. The same burst is detected in 6.7 ns without the
+power cycle, so the fault lies in a state that the power cycle leaves behind.
+It is open and listed in signoff/pending.

@@ -71,11 +71,29 @@ def test_threshold_bisection(setup, monkeypatch, true_mv):
 def test_threshold_late_detection_is_a_miss(setup, monkeypatch):
     monkeypatch.setattr(bench, "detect", lambda setup, code, peak, stop=None, noise=None:
                         (31.0 if peak > 0.03 else None, 0.0))
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(bench.NoFigure):
         bench.threshold(setup, 8)
 
 
 def test_threshold_none_detected_fails(setup, monkeypatch):
     monkeypatch.setattr(bench, "detect", lambda *args, **kwargs: (None, 0.0))
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(bench.NoFigure):
         bench.threshold(setup, 8)
+
+
+def test_no_figure_prints_no_value(setup, monkeypatch, capsys):
+    def no_rise(setup):
+        raise bench.NoFigure("OUT never rose")
+
+    monkeypatch.setitem(bench.BENCHES, "enable", no_rise)
+    assert bench.main(["enable"]) == 0
+    out = capsys.readouterr().out
+    assert "no figure" in out and "=" not in out
+
+
+def test_failed_simulation_exits_nonzero(setup, monkeypatch):
+    def broken(setup):
+        raise bench.BenchError("ngspice exited 1")
+
+    monkeypatch.setitem(bench.BENCHES, "trim", broken)
+    assert bench.main(["trim"]) == 1
