@@ -64,11 +64,13 @@ XCR   VREF VSS  cap_cmim w=8u l=8u
 * ----------------------------------------------------------------------------
 * SQ2 gate bias replica and discharge window
 * ----------------------------------------------------------------------------
-* one SQ2 device at its own density on 0.2 V of rppd copies the tail headroom
-XMB1  VHI  VBP  VDD  VDD  sg13_lv_pmos w=2u    l=0.5u ng=1
-XRB3  VHI  VB2  VSS  rppd w=0.5u l=38u b=0
-XMB2  VB2  VB2  RB2  VSS  sg13_lv_nmos w=5u    l=1u   ng=1
-XRB0  RB2  VSS  VSS  rppd w=0.5u l=38u b=0
+* SQ2 devices at their own density on 0.2 V of rppd copy the tail headroom.
+* The 40 uA recharges the coupling capacitors quickly when RST ties them to
+* VB2 after a power-down, to avoid an SQ2 offset at reset release.
+XMB1  VHI  VBP  VDD  VDD  sg13_lv_pmos w=8u    l=0.5u ng=4
+XRB3  VHI  VB2  VSS  rppd w=0.5u l=9.5u b=0
+XMB2  VB2  VB2  RB2  VSS  sg13_lv_nmos w=20u   l=1u   ng=4
+XRB0  RB2  VSS  VSS  rppd w=0.5u l=9.5u b=0
 XCB   VB2  VSS  cap_cmim w=12u l=12u
 * same device with its source grounded sits 0.2 V below VB2
 XMB3  VLO  VBP  VDD  VDD  sg13_lv_pmos w=2u    l=0.5u ng=1

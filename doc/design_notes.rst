@@ -99,8 +99,11 @@ listed in signoff/pending.
 1.11 No detection after re-enable
 ---------------------------------
 In the enable bench the macro is powered down for 200 ns and enabled with RST
-held for 25 ns. After release, DP - DN settles near -13 mV and VY near
--0.26 V at tt, and the 40 mV burst 50 ns after enable does not lift OUT
-within 35 ns at any corner. The same burst is detected in 6.7 ns without the
-power cycle, so the fault lies in a state that the power cycle leaves behind.
-It is open and listed in signoff/pending.
+held for 25 ns. After release, DP - DN settled near -13 mV and VY near
+-0.26 V at tt, and the 40 mV burst 50 ns after enable did not lift OUT within
+35 ns at any corner. While RST is high, SQ2's coupling nodes are tied to VB2,
+so the replica must recharge both coupling capacitors after the power-down,
+and with 10 uA it was still 37 mV low at reset release. The common mode of GP
+and GN then sat below the reference pair's gates, which unbalanced SQ2. The
+replica now runs at 40 uA, VB2 is back within 1 mV at release, and the same
+run detects the burst about 12 ns after its onset at tt.

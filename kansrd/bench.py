@@ -108,7 +108,7 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, ext
         "set num_threads=1",
         "op",
         "let offset_v = v(xdut.vyp)-v(xdut.vyn)",
-        f"echo offset_op_v {{$&offset_v}}",
+        "echo offset_op_v {$&offset_v}",
         f"save {saves}",
     ]
     if stop_on_rise:
@@ -123,12 +123,10 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, ext
     return "\n".join(lines) + "\n"
 
 
-def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise):
-    setup.runs += 1
-    folder = setup.folder / f"{setup.runs:02d}_{name}"
+def run_ngspice(folder, deck):
+    """Write deck to folder/run.sp, run it on one thread and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text(deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise))
+    (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -140,6 +138,13 @@ def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise):
     for marker in ("Error", "error:", "Timestep too small"):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}' in {folder / 'run.log'}")
+    return text
+
+
+def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise):
+    setup.runs += 1
+    folder = setup.folder / f"{setup.runs:02d}_{name}"
+    text = run_ngspice(folder, deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise))
     offset = None
     for line in text.splitlines():
         if line.startswith("offset_op_v"):

@@ -2,11 +2,7 @@
 # loopgain.py  block gains, time constant and loop figure per trim code
 # ----------------------------------------------------------------------------
 import argparse
-import math
-import subprocess
 import sys
-
-import numpy as np
 
 from . import bench
 
@@ -21,17 +17,9 @@ class LoopError(Exception):
 
 
 def run(setup, name, body, control):
-    folder = setup.folder / f"loopgain_{name}"
-    folder.mkdir(parents=True, exist_ok=True)
     lines = [f"kansrd loop gain {name}", f".include {setup.header}", f".include {setup.netlist}",
              "VDD VDD 0 {vdd}"] + body + [".control", "set num_threads=1"] + control + [".endc", ".end"]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text:
-        raise LoopError(f"ngspice failed in {folder}")
+    text = bench.run_ngspice(setup.folder / f"loopgain_{name}", "\n".join(lines) + "\n")
     values = {}
     for line in text.splitlines():
         words = line.split()

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import re
-import subprocess
 import sys
 
 from . import bench
@@ -73,7 +72,7 @@ def analysis_lines(name):
         "alter ILOOP acmag = 1",
         "ac dec 40 1k 10g",
         f"let tv = -ac1.v({name})/ac1.v({name}_cut)",
-        f"let ti = -(1+ac2.i(vloop))/ac2.i(vloop)",
+        "let ti = -(1+ac2.i(vloop))/ac2.i(vloop)",
         "let loop = (tv*ti-1)/(tv+ti+2)",
         "let loop_db = db(loop)",
         "let loop_deg = 180/pi*cph(loop)",
@@ -120,13 +119,7 @@ def margin(setup, loop):
         "RSP INP 0 50",
         "RSN INN 0 50",
     ] + probe_lines(node) + [".control", "set num_threads=1"] + analysis_lines(node) + [".endc", ".end"]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text:
-        raise StabilityError(f"ngspice failed in {folder}")
+    text = bench.run_ngspice(folder, "\n".join(lines) + "\n")
     if read_value(text, "loop_dc_db") <= 0:
         raise StabilityError(f"{loop} loop gain is below 1 at low frequency")
     return read_value(text, "loop_margin_deg")
