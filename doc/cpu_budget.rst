@@ -28,7 +28,10 @@ the figures below.
 
 Device evaluation takes 88% of that time (PSP transistors and r3_cmc
 resistors), so the KLU solver saves only about a fifth. The plan assumed 40 s
-for each 100 ns, so the measured cost is 1.5 times the plan. With the whole
+for each 100 ns, so the measured cost is 1.5 times the plan. The trim probes
+were therefore shortened from 150 ns to 120 ns after reset release, still
+well beyond the 70 ns of the quiet rows, and the reset before each probe from
+20 ns to 10 ns. With the whole
 sign-off running, about 16 simulations share the 8 cores and each one takes
 about 1.5 times longer.
 
@@ -46,8 +49,8 @@ longest run at 0.6 s/ns, times 1.5 for a loaded machine, with a margin.
      - Estimate, loaded
      - minutes
    * - trim
-     - 4 probes of 161 ns, 191 ns verify, 50 ns detect
-     - 13 min
+     - 4 probes of 131 ns, 191 ns verify, 50 ns detect
+     - 11 min
      - 20
    * - threshold
      - 4 probes, 7 runs of 45 ns

@@ -106,7 +106,8 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - A back-off of one code thinner than the spread between two noise
        records fails the verify seed in many runs.
      - moderate
-     - Steps of about 9%, a 150 ns trim probe and a hold-out verify seed.
+     - Steps of about 9%, a 120 ns trim probe (shortened from 150 ns to fit
+       the CPU budget) and a hold-out verify seed.
      - Rows quiet and quiet_mismatch on the verify seed.
    * - R13
      - A discharge sink that can hold VY at a rail, or one too weak to stop a
