@@ -183,7 +183,8 @@ def detect(setup, code, peak, stop=DETECT_STOP, noise=None):
 
 
 def find_code(setup):
-    result = trim.search(lambda code: probe(setup, code, "trim", PROBE_LENGTH) >= PROBE_LENGTH / NS)
+    # quiet means no transition over the whole probe; allow for rounding
+    result = trim.search(lambda code: probe(setup, code, "trim", PROBE_LENGTH) >= PROBE_LENGTH / NS - 1e-6)
     for line in result.notes():
         print(line)
     return result

@@ -52,28 +52,29 @@ The pins are listed below.
 
 ## 2 Results
 
-Every figure below comes from one `signoff run signoff/kansrd.toml` on the
-schematic netlists, with estimated wire loads and no extracted layout, at the
-three corners of the specification (tt; ss at 1.08 V and -20 C with the high
-passives; ff at 1.32 V and 85 C with the low passives). It is the run made on
-2026-12-20 before this table was written, and the figures are worst and best
-over the corners. Rows marked open are on the list in signoff/pending.
+Every figure below comes from the sign-off run of `bash .ci/run` at commit
+86fe777, on the schematic netlists with estimated wire loads and no extracted
+layout, at the three corners of the specification (tt; ss at 1.08 V and
+-20 C with the high passives; ff at 1.32 V and 85 C with the low passives).
+Ranges are best and worst over the corners. Rows marked open are on the list
+in signoff/pending.
 
 | Row | Limit | Schematic figure | Status |
 |---|---|---|---|
-| detect_typical, 40 mV burst at code 8, tt | 0 to 30 ns | 6.73 ns | met |
-| detect, 40 mV burst after trim | 0 to 30 ns | 6.73 to 13.6 ns | met on the schematic, core not yet drawn |
-| quiet, noise alone after trim | at least 70 ns | 27.6 ns at ss_cold, 180 ns at tt and ff_hot | open |
-| quiet_mismatch, ten samples at tt | at least 70 ns | some samples fire | open |
-| threshold after trim | 20 to 40 mV | 20.9 to 37.3 mV | met |
-| threshold_low (stretch) | at most 25 mV | 37.3 mV at ff_hot | missed |
-| threshold_untrimmed, code 8 (reported) | none | 17.4 to 50.6 mV | reported |
+| detect_typical, 40 mV burst at code 8, tt | 0 to 30 ns | 6.28 ns | met |
+| detect, 40 mV burst after trim | 0 to 30 ns | 6.5 to 10.0 ns | met on the schematic, core not yet drawn |
+| quiet, noise alone after trim | at least 70 ns | 23.5 ns at ss_cold, 180 ns at tt and ff_hot | open |
+| quiet_mismatch, ten samples at tt | at least 70 ns | 10.8 ns, five samples under 70 ns | open |
+| threshold after trim | 20 to 40 mV | 18.2 mV at ss_cold, 29.9 mV at ff_hot | open |
+| threshold_low (stretch) | at most 25 mV | 29.9 mV at ff_hot | missed |
+| threshold_untrimmed, code 8 (reported) | none | 13.5 to 45.2 mV | reported |
 | input_noise | at most 300 uV | 92 to 122 uV | met |
-| ready, burst 50 ns after enable | 0 to 30 ns | no detection | open |
-| rearm, second burst 200 ns later | 0 to 30 ns | 5.8 to 14.6 ns | met |
-| supply_current, tt | at most 5 mA | 1.90 mA | met |
-| powerdown_current, ff_hot (stretch) | at most 2 uA | 2.74 uA | missed |
-| cmfb_stability | at least 45 deg | 47.8 to 65.6 deg | met |
+| ready, burst 50 ns after enable | 0 to 30 ns | 5.2 to 9.6 ns | met |
+| cold_start (reported) | none | not measured at ss_cold, where the loop cycles | reported |
+| rearm, second burst 200 ns later | 0 to 30 ns | 5.7 to 13.9 ns | met |
+| supply_current, tt | at most 5 mA | 1.93 mA | met |
+| powerdown_current, ff_hot (stretch) | at most 2 uA | 2.56 uA | missed |
+| cmfb_stability | at least 45 deg | 47.7 to 65.3 deg | met |
 | offset_loop_stability | at least 45 deg | 71.6 to 82.1 deg | met |
 | bias_startup | 10 to 40 uA | 13.3 to 28.3 uA | met |
 | model_agreement | at most 15% | no model yet | open |
@@ -82,13 +83,14 @@ The project adds three rows of its own, from the loop-gain bench.
 
 | Row | Limit | Schematic figure | Status |
 |---|---|---|---|
-| trim_monotonic, smallest step of the loop figure | at least 3% | 3.6% | met |
+| trim_monotonic, smallest step of the loop figure | at least 3% | 3.5% | met |
 | trim_range, code 15 over code 0 | at least 3.5 | 3.27 at ff_hot | open |
 | sq2_symmetry, SQ2 for +U against -U | at most 10% | below 0.001% | met |
 
 The untrimmed loop figure spreads about 18 to 1 over the corners, far beyond
 the trim range, so the trim ends at code 0 at ss_cold and at the range end at
-ff_hot. Closing the corners and mismatch is the next step of the design.
+ff_hot. Closing the corners and mismatch is the next step of the design. The
+whole CI run took 1662 s of wall time on this project's 8-core machine.
 
 ## 3 Use
 
