@@ -141,6 +141,18 @@ def run_ngspice(folder, deck):
     return text
 
 
+def static_lines(vdd, code=UNTRIMMED_CODE):
+    """The macro with EN high, RST low and the trim pins held at a code."""
+    lines = [
+        "XDUT INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD 0 kansrd",
+        "COUT OUT 0 20f",
+        f"VEN EN 0 {vdd}",
+        "VRST RST 0 0",
+    ]
+    lines += [f"VT{bit} TRIM{bit} 0 {(code >> bit & 1) * vdd:.4g}" for bit in (3, 2, 1, 0)]
+    return lines
+
+
 def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise):
     setup.runs += 1
     folder = setup.folder / f"{setup.runs:02d}_{name}"

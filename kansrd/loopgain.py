@@ -92,16 +92,7 @@ def amplifier_gain(setup, msb):
 
 def coupling_and_input(setup):
     vdd = setup.vdd
-    body = [
-        "XDUT INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD 0 kansrd",
-        f".include {setup.top}",
-        "COUT OUT 0 20f",
-        f"VEN EN 0 {vdd}",
-        "VRST RST 0 0",
-        f"VT3 TRIM3 0 {vdd}",
-        "VT2 TRIM2 0 0",
-        "VT1 TRIM1 0 0",
-        "VT0 TRIM0 0 0",
+    body = [f".include {setup.top}"] + bench.static_lines(vdd) + [
         "VS SS 0 DC 0 AC 1",
         "ESP SP 0 SS 0 0.5",
         "ESN SN 0 SS 0 -0.5",

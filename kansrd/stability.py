@@ -108,14 +108,7 @@ def margin(setup, loop):
         ".include cells.spice",
         f".include {setup.top}",
         "VDD VDD 0 {vdd}",
-        "XDUT INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD 0 kansrd",
-        "COUT OUT 0 20f",
-        f"VEN EN 0 {vdd}",
-        "VRST RST 0 0",
-        f"VT3 TRIM3 0 {vdd}",
-        "VT2 TRIM2 0 0",
-        "VT1 TRIM1 0 0",
-        "VT0 TRIM0 0 0",
+    ] + bench.static_lines(vdd) + [
         "RSP INP 0 50",
         "RSN INN 0 50",
     ] + probe_lines(node) + [".control", "set num_threads=1"] + analysis_lines(node) + [".endc", ".end"]

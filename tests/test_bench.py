@@ -97,3 +97,10 @@ def test_failed_simulation_exits_nonzero(setup, monkeypatch):
 
     monkeypatch.setitem(bench.BENCHES, "trim", broken)
     assert bench.main(["trim"]) == 1
+
+
+@pytest.mark.parametrize("code, high", [(8, {3}), (5, {2, 0}), (0, set())])
+def test_static_trim_pins(code, high):
+    levels = {int(line.split()[0][2]): float(line.split()[3])
+              for line in bench.static_lines(1.2, code) if line.startswith("VT")}
+    assert {bit for bit, level in levels.items() if level > 0.6} == high
