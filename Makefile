@@ -41,8 +41,11 @@ pending:
 # Records outside CI, kept whether they pass or fail
 # ----------------------------------------------------------------------------
 define record
-	status=0; $(SIGNOFF) sim $(BLOCKS) $(2) --corner $(RECORD_CORNER) --out build/record_$(2) || status=$$?; \
-	$(PYTHON) -m kansrd.record $(1) build/record_$(2)/spec/$(2)/$(RECORD_CORNER)/command.log $$status $(3)
+	mkdir -p build; status=0; \
+	$(SIGNOFF) sim $(BLOCKS) $(2) --corner $(RECORD_CORNER) --out build/record_$(2) > build/record_$(2).out 2>&1 || status=$$?; \
+	cat build/record_$(2).out; \
+	$(PYTHON) -m kansrd.record $(1) build/record_$(2)/spec/$(2)/$(RECORD_CORNER)/command.log $$status $(3) \
+	  --summary build/record_$(2).out
 endef
 
 blocks:

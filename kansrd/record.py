@@ -12,6 +12,7 @@ def main(argv=None):
     parser.add_argument("log", type=Path, help="the bench's output log")
     parser.add_argument("status", help="exit status of the signoff sim command")
     parser.add_argument("output", type=Path)
+    parser.add_argument("--summary", type=Path, help="signoff sim's own output")
     args = parser.parse_args(argv)
     if not args.log.is_file():
         print(f"record: no log at {args.log}", file=sys.stderr)
@@ -23,6 +24,12 @@ def main(argv=None):
     ]
     if not body:
         body = "(the bench printed nothing)"
+    if args.summary is not None:
+        if not args.summary.is_file():
+            print(f"record: no summary at {args.summary}", file=sys.stderr)
+            return 1
+        lines = args.summary.read_text(errors="replace").splitlines()
+        header += [f"# signoff sim: {line}" for line in lines if line.strip()]
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text("\n".join(header + [body]) + "\n")
     return 0

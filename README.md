@@ -53,11 +53,11 @@ The pins are listed below.
 ## 2 Results
 
 Every figure below comes from the sign-off run of `bash .ci/run` at commit
-86fe777, on the schematic netlists with estimated wire loads and no extracted
-layout, at the three corners of the specification (tt; ss at 1.08 V and
--20 C with the high passives; ff at 1.32 V and 85 C with the low passives).
-Ranges are best and worst over the corners. Rows marked open are on the list
-in signoff/pending.
+86fe777 (a later run at 680ce89 gave the same figures), on the schematic
+netlists with estimated wire loads and no extracted layout, at the three
+corners of the specification (tt; ss at 1.08 V and -20 C with the high
+passives; ff at 1.32 V and 85 C with the low passives). Ranges are best and
+worst over the corners. Rows marked open are on the list in signoff/pending.
 
 | Row | Limit | Schematic figure | Status |
 |---|---|---|---|
@@ -90,7 +90,8 @@ The project adds three rows of its own, from the loop-gain bench.
 The untrimmed loop figure spreads about 18 to 1 over the corners, far beyond
 the trim range, so the trim ends at code 0 at ss_cold and at the range end at
 ff_hot. Closing the corners and mismatch is the next step of the design. The
-whole CI run took 1662 s of wall time on this project's 8-core machine.
+whole CI run at 680ce89 took 1594 s of wall time on this project's 8-core
+machine.
 
 ## 3 Use
 
