@@ -17,6 +17,7 @@ all: build signoff
 # Build
 # ----------------------------------------------------------------------------
 build:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m compileall -q kansrd
 
 # ----------------------------------------------------------------------------

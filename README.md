@@ -99,8 +99,8 @@ Two commands do everything on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the Python package and runs the sign-off on every configuration in signoff/ |
-| `make test` | runs the pytest suite and the sign-off, as CI does (`bash .ci/run` installs the Python packages of requirements.txt first) |
+| `make` | installs the Python packages of requirements.txt, builds the Python package and runs the sign-off on every configuration in signoff/ |
+| `make test` | does the same set-up, then runs the pytest suite and the sign-off, as CI does |
 
 The project needs `signoff`, the sign-off command installed on the machine,
 together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
