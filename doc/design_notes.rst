@@ -111,8 +111,7 @@ run detects the burst about 12 ns after its onset at tt.
 1.12 OUT cycles under a long burst
 ----------------------------------
 ``make long-burst`` at tt (code 4 after trim) reads detect_ns = -1109 ns.
-During the 1 us burst OUT rises, falls and rises again, because the coupling
-network lets U decay while the input energy stays high, and the loop then
-regenerates once more. The record's figure takes the first rise after OUT's
+During the 1 us burst OUT rises, falls and rises again. Its cause has not
+been examined yet. The record's figure takes the first rise after OUT's
 first fall, which here lies inside the long burst. Both the cycling and the
 record's reference edge are open and listed in signoff/pending.
