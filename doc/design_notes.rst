@@ -26,8 +26,11 @@ VB2.
 With 16 kohm halves and a 125 fF capacitor across the load, tau came out at
 11 ns instead of 4 ns. The amplifier's 100 um input pair adds about 0.45 pF a
 side once its gate-drain capacitance is multiplied by the stage gain. The
-explicit capacitor was removed and the halves cut to 9 kohm, which gives tau
-between 4 and 6.5 ns across the corners (``make blocks``).
+explicit capacitor was removed and the halves cut to 9 kohm. The loop-gain
+bench of the CI run at commit 8c78ceb (schematic) then gives tau of 4.1 ns at
+ff_hot and 6.5 ns at tt, but 11 ns at ss_cold, where the amplifier's gain and
+so its Miller share are highest. The ss_cold value is above the 3.5 to 5 ns of
+the plan and is left to the corner work.
 
 1.3 Shared-load common mode off target
 --------------------------------------
@@ -35,7 +38,8 @@ The fixed PMOS part of the shared load, biased from VBP, and the squarer tails,
 biased from VBN, do not track, so the CMFB half saturated and DM sat 100 mV
 above 0.68 VDD. The fixed part was cut to 40 uA a side and the CMFB part
 given a mirror ratio of 6. The residual error at tt is about 45 mV, and the
-CMFB phase margin is 54 to 59 degrees over the three corners.
+CMFB phase margin is 47.7 to 65.3 degrees over the three corners in the CI
+run at commit 8c78ceb (schematic).
 
 1.4 Amplifier gain short with plain PMOS loads
 ----------------------------------------------
@@ -78,12 +82,11 @@ whole supply when EN is low.
 
 1.9 Loop-gain spread beyond the trim range
 ------------------------------------------
-The loop figure of ``make blocks`` at code 0 is 6.9 at ss_cold, 2.1 at tt and
-0.38 at ff_hot, a spread of 18 to 1 against a trim range of 3.5 to 4. The
-amplifier's mirror gain (24.7 at ss_cold, 12.2 at ff_hot) and the squarers'
-conversion gains both fall with temperature. At ss_cold the loop figure also
-falls from code 14 to code 15, because the mirror gain is close to its limit
-with both MSB segments on. This is open and listed in signoff/pending.
+In the loop-gain bench of the CI run at commit 8c78ceb (schematic), the loop
+figure at code 0 is 6.9 at ss_cold, 2.1 at tt and 0.38 at ff_hot, a spread of
+18 to 1 against a trim range of 3.3 to 4.2. The amplifier's mirror gain (24.7
+at ss_cold, 12.2 at ff_hot) and the squarers' conversion gains both fall with
+temperature. This is open and listed in signoff/pending.
 
 1.10 Cold start ends in a fast cycle at ss_cold
 -----------------------------------------------

@@ -120,9 +120,9 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - The RC only high-passed VY into SQ2 and put no leak on VY, so the loop
        did not integrate and its budgets described another circuit.
      - serious
-     - The squarers' shared load node integrates, with rppd halves and a
-       cap_cmim across it setting tau near 4 ns. SQ2's coupling time constant
-       is 18 ns, so U follows VY during a detection.
+     - The squarers' shared load node integrates, with rppd halves and the
+       node capacitance setting tau (4.1 to 11 ns over the corners). SQ2's
+       coupling time constant is 18 ns, so U follows VY during a detection.
      - ``make blocks`` prints tau. Rows detect_typical and quiet.
    * - S2
      - With RST held high the offset transconductor integrates its own

@@ -26,7 +26,7 @@ super-regenerative UWB transceiver for 3-5 GHz low-rate sensor networks*
 The input pair amplifies the input to VX. SQ1 squares VX and SQ2 squares the
 coupled copy of VY (U = GP − GN). Both squarers sum their currents in one
 shared PMOS load, whose rppd halves and node capacitance form the integrator
-(tau near 4–6 ns). The amplifier turns the load's voltage into the
+(tau 4.1 ns at ff_hot, 6.5 ns at tt and 11 ns at ss_cold in the loop-gain bench of the CI run, schematic). The amplifier turns the load's voltage into the
 differential VY, and SQ2's AC coupling (18 ns) closes the positive loop. The
 slicer compares VYP with VYN against a built-in threshold of about +0.3 V.
 
