@@ -82,7 +82,7 @@ def step_points(level0, changes, edge=EDGE):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, extra_save=()):
+def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise):
     vdd = setup.vdd
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     lines = [
@@ -102,14 +102,13 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, ext
     for index, bit in zip((3, 2, 1, 0), bits):
         lines += [f"VT{index} TS{index} 0 {bit * vdd:.4g}", f"RT{index} TS{index} TRIM{index} {PIN_OHMS}"]
     lines += sources
-    saves = " ".join(["v(out)"] + list(extra_save))
     lines += [
         ".control",
         "set num_threads=1",
         "op",
         "let offset_v = v(xdut.vyp)-v(xdut.vyn)",
         "echo offset_op_v {$&offset_v}",
-        f"save {saves}",
+        "save v(out)",
     ]
     if stop_on_rise:
         lines.append(f"stop when v(out) > {vdd / 2:.4g}")
