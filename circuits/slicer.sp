@@ -18,6 +18,16 @@ XRT2   RA    RB    VSS   rppd w=0.5u l=58u  b=0
 XRT3   RB    RF    VSS   rppd w=0.5u l=69u  b=0
 XMRS   RF    EN    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 
+* hysteresis
+* With OUT high these shunt the reference segment and the Y-path degeneration,
+* so both paths fall near VY = +0.1 V instead of +0.3 V.
+XRH1   RA    RH    VSS   rppd w=0.5u l=21.6u b=0  $ 58u || 21.6u leaves a twelfth of the divider
+XMH1   RH    OUT   RB    VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  $ 1 kohm, a tenth of the shunt
+* The switch's gate charge kicks RA and RB as OUT rises, which on a slow input
+* turned OUT back low for 0.3 ns at ff_hot. The capacitors absorb the kick.
+XCRA   RA    VSS   cap_cmim w=6u l=6u                $ 55 fF against 1.5 fF of overlap
+XCRB   RB    VSS   cap_cmim w=6u l=6u                $ 55 fF against 1.5 fF of overlap
+
 * ----------------------------------------------------------------------------
 * cross path, compares NMOS(VYP) + PMOS(VYN) with the same pair at RA, RB
 * ----------------------------------------------------------------------------
@@ -62,6 +72,8 @@ XRL    X     VM    VSS   rppd w=0.5u l=38u  b=0
 XMNA   Y     VYP   SA    VSS  sg13_lv_nmos w=2u    l=0.3u  ng=1
 XMNB   YD    VYN   SB    VSS  sg13_lv_nmos w=2u    l=0.3u  ng=1
 XRD    SA    SB    VSS   rppd w=0.5u l=52u  b=0
+XRH2   SA    SH    VSS   rppd w=0.5u l=22u  b=0  $ 52u || 22u moves the split to about 0.08 V
+XMH2   SH    OUT   SB    VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  $ 1 kohm against 11 kohm
 XMTA   SA    VBN   VSS   VSS  sg13_lv_nmos w=1u    l=0.5u  ng=1
 XMTB   SB    VBN   VSS   VSS  sg13_lv_nmos w=3u    l=0.5u  ng=3
 XMLD   YD    YD    VDD   VDD  sg13_lv_pmos w=4u    l=0.5u  ng=2

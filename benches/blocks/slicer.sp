@@ -3,7 +3,7 @@ slicer block bench
 * slicer.sp  slicer threshold, delay and supply current
 * ----------------------------------------------------------------------------
 
-.param cm=0.6 en=1 vd0=0 vd1=0.7 tr=1.6u td=100n
+.param cm=0.6 en=1 vd0=0 vd1=0.7 tr=0.8u td=100n th=50n tf=0.8u
 
 * supplies, the slicer alone on VDD
 VDD    VDD   0     {vdd}
@@ -20,7 +20,7 @@ VEN    ENS   0     {en*vdd}
 REN    ENS   EN    200
 
 * differential input about cm, 4 kohm a side
-VVD    VD    0     PWL(0 {vd0} {td} {vd0} {td+tr} {vd1})
+VVD    VD    0     PWL(0 {vd0} {td} {vd0} {td+tr} {vd1} {td+tr+th} {vd1} {td+tr+th+tf} {vd0})
 BYP    YPS   0     V = {cm} + v(VD)/2
 BYN    YNS   0     V = {cm} - v(VD)/2
 VAP    YPS   YPA   0     AC 0
@@ -67,18 +67,24 @@ foreach c 0.6 0.45 0.85
   let thr = 9.999
   meas tran thr find vdp when v(OUT)=vhalf rise=1 > /dev/null
   let thr_mv = thr*1e3
+  let thf = 9.999
+  meas tran thf find vdp when v(OUT)=vhalf fall=1 > /dev/null
+  let thf_mv = thf*1e3
   if $c = 0.6
     set thr_nom = $&thr
     set thr_nom_mv = $&thr_mv
+    set thf_nom_mv = $&thf_mv
     meas tran iq avg i(VDD) from=50n to=95n > /dev/null
     let idd = -iq*1e6
     set idd_ua = $&idd
   end
   if $c = 0.45
     set thr_lo_mv = $&thr_mv
+    set thf_lo_mv = $&thf_mv
   end
   if $c = 0.85
     set thr_hi_mv = $&thr_mv
+    set thf_hi_mv = $&thf_mv
   end
 end
 
@@ -88,6 +94,7 @@ alterparam vd0=-0.2
 alterparam vd1=0.8
 alterparam td=20n
 alterparam tr=5n
+alterparam th=1
 reset
 tran 2p 40n 0 5p
 let vdp = v(VYP) - v(VYN)
@@ -113,6 +120,9 @@ let ipd = -ioff*1e6
 echo "threshold_mv = $thr_nom_mv"
 echo "threshold_lo_cm_mv = $thr_lo_mv"
 echo "threshold_hi_cm_mv = $thr_hi_mv"
+echo "fall_mv = $thf_nom_mv"
+echo "fall_lo_cm_mv = $thf_lo_mv"
+echo "fall_hi_cm_mv = $thf_hi_mv"
 echo "delay_ns = $delay_ns"
 echo "cin_ff = $cin_ff"
 echo "idd_ua = $idd_ua"
