@@ -1,135 +1,107 @@
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * amplifier.sp  detector amplifier with offset-cancellation loop
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
-.subckt amplifier DP DN VYP VYN OUT EN RST T3 T2 VBN VBP VDD VSS
+.subckt amplifier DP DN VYP VYN VYC OUT EN RST D1P D1N D2P D2N D3P D3N VBN VBP
++ VDD VSS
 
-* ---------------------------------------------------------------------------
-* Control logic
-* ---------------------------------------------------------------------------
-XIENN   enb   EN    VSS   VSS     sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIENP   enb   EN    VDD   VDD     sg13_lv_pmos w=1u l=0.13u ng=1
-XIRSTN  rstb  RST   VSS   VSS     sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIRSTP  rstb  RST   VDD   VDD     sg13_lv_pmos w=1u l=0.13u ng=1
-XIOUTN  outb  OUT   VSS   VSS     sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIOUTP  outb  OUT   VDD   VDD     sg13_lv_pmos w=1u l=0.13u ng=1
-XIT2N   t2b   T2    VSS   VSS     sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIT2P   t2b   T2    VDD   VDD     sg13_lv_pmos w=1u l=0.13u ng=1
-XIT3N   t3b   T3    VSS   VSS     sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIT3P   t3b   T3    VDD   VDD     sg13_lv_pmos w=1u l=0.13u ng=1
-XIONN   onb   on    VSS   VSS     sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIONP   onb   on    VDD   VDD     sg13_lv_pmos w=1u l=0.13u ng=1
+* ----------------------------------------------------------------------------
+* input pair and tails
+* ----------------------------------------------------------------------------
+XM1   VYN   DP    SP    VSS  sg13_lv_nmos w=20u l=0.5u ng=4   $ reference L, gm*R of 0.33 to 0.36; Miller share under 150 fF
+XM2   VYP   DN    SN    VSS  sg13_lv_nmos w=20u l=0.5u ng=4   $ reference L, gm*R of 0.33 to 0.36; Miller share under 150 fF
+XMTP  SP    VBN   VSS   VSS  sg13_lv_nmos w=12u l=0.5u ng=12  $ 12 units, 110 uA at tt
+XMTN  SN    VBN   VSS   VSS  sg13_lv_nmos w=12u l=0.5u ng=12  $ 12 units, 110 uA at tt
 
-* on = EN and not RST
-XNOR1   on    enb   VSS   VSS     sg13_lv_nmos w=0.5u l=0.13u ng=1
-XNOR2   on    RST   VSS   VSS     sg13_lv_nmos w=0.5u l=0.13u ng=1
-XNOR3   nor1  enb   VDD   VDD     sg13_lv_pmos w=2u l=0.13u ng=1
-XNOR4   on    RST   nor1  VDD     sg13_lv_pmos w=2u l=0.13u ng=1
+* ----------------------------------------------------------------------------
+* split degeneration, gain segments for the two MSBs
+* ----------------------------------------------------------------------------
+* The trim switches sit in trim_dac and short D3, then D2, then D1. Each tail
+* feeds its own side, so no DC crosses the chain and the switches see SP and SN
+* (0.27 to 0.48 V) with full gate drive.
+XRFP  SP    D1P   VSS        rppd w=1u l=2u b=0               $ Rf, gm*Rf near 0.8 halves the gm spread at code 3
+XR1P  D1P   D2P   VSS        rppd w=1u l=2.2u b=0             $ code 2 step, x1.25
+XR2P  D2P   D3P   VSS        rppd w=1u l=2.9u b=0             $ code 1 step, x1.25
+XR3   D3P   D3N   VSS        rppd w=1u l=7.2u b=0             $ code 0 step, x1.25, both halves in one
+XR2N  D3N   D2N   VSS        rppd w=1u l=2.9u b=0             $ code 1 step, x1.25
+XR1N  D2N   D1N   VSS        rppd w=1u l=2.2u b=0             $ code 2 step, x1.25
+XRFN  D1N   SN    VSS        rppd w=1u l=2u b=0               $ Rf, gm*Rf near 0.8 halves the gm spread at code 3
 
-* ---------------------------------------------------------------------------
-* Input pair and tail
-* ---------------------------------------------------------------------------
-XM1     VYN   DP    tail  VSS     sg13_lv_nmos w=100u l=0.25u ng=20
-XM2     VYP   DN    tail  VSS     sg13_lv_nmos w=100u l=0.25u ng=20
-XMT     tail  VBN   VSS   VSS     sg13_lv_nmos w=30u l=0.5u ng=30
+* ----------------------------------------------------------------------------
+* loads and averager
+* ----------------------------------------------------------------------------
+XMLP  VYP   VYC   VDD   VDD  sg13_lv_pmos w=64u l=1u ng=16    $ wide for VYC 0.54 V at ss_cold, long for ro
+XMLN  VYN   VYC   VDD   VDD  sg13_lv_pmos w=64u l=1u ng=16    $ wide for VYC 0.54 V at ss_cold, long for ro
+XRAP  VYP   VYC   VSS        rppd w=1u l=110u b=0             $ 29k averager half, B = 8 at code 3
+XRAN  VYN   VYC   VSS        rppd w=1u l=110u b=0             $ 29k averager half, B = 8 at code 3
 
-* ---------------------------------------------------------------------------
-* Averager and diode taps
-* ---------------------------------------------------------------------------
-XRAP    VYP   xp    VSS           rppd         w=0.5u l=3.19u b=0
-XRBP    xp    mid   VSS           rppd         w=0.5u l=18.96u b=0
-XRAN    VYN   xn    VSS           rppd         w=0.5u l=3.19u b=0
-XRBN    xn    mid   VSS           rppd         w=0.5u l=18.96u b=0
-XDP     xp    gdp   VDD   VDD     sg13_lv_pmos w=20u l=0.18u ng=4
-XDN     xn    gdn   VDD   VDD     sg13_lv_pmos w=20u l=0.18u ng=4
+* ----------------------------------------------------------------------------
+* offset correction
+* ----------------------------------------------------------------------------
+* A share of each load, degenerated so that about 0.12 V at HOLD cancels
+* 25 mV at DP - DN at code 3. The hold capacitor returns to VDD, as the
+* gates of these devices do.
+XMCP  VYP   HOLD  CSP   VDD  sg13_lv_pmos w=32u l=1u ng=4     $ 14 uA at ss_cold, range for 25 mV at code 3
+XMCN  VYN   VYC   CSN   VDD  sg13_lv_pmos w=32u l=1u ng=4     $ 14 uA at ss_cold, range for 25 mV at code 3
+XRCP  VDD   CSP   VSS        rppd w=0.5u l=4u b=0             $ 2.2k, lowers the HOLD gain to about 1.7
+XRCN  VDD   CSN   VSS        rppd w=0.5u l=4u b=0             $ 2.2k, lowers the HOLD gain to about 1.7
+XCH   HOLD  VDD              cap_cmim w=48u l=48u             $ 3.5 pF, loop time constant 2 to 6 us
 
-* ---------------------------------------------------------------------------
-* Cross-coupled mirror loads
-* ---------------------------------------------------------------------------
-XLP     VYP   glp   VDD   VDD     sg13_lv_pmos w=34u l=0.18u ng=4
-XLN     VYN   gln   VDD   VDD     sg13_lv_pmos w=34u l=0.18u ng=4
+* ----------------------------------------------------------------------------
+* control
+* ----------------------------------------------------------------------------
+XIEN  ENB   EN    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XIEP  ENB   EN    VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
+XION  OUTB  OUT   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XIOP  OUTB  OUT   VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
 
-* gate networks
-* The capacitors carry the signal to the gates and the resistors carry the
-* steering offset, so the mirror ratio holds at DC and at speed alike.
-XRGDP   xp    gdp   VSS           rppd         w=0.5u l=25.89u b=0
-XCGDP   xp    gdp                 cap_cmim     w=25u l=25u
-XRGDN   xn    gdn   VSS           rppd         w=0.5u l=25.89u b=0
-XCGDN   xn    gdn                 cap_cmim     w=25u l=25u
-XRGLN   xp    gln   VSS           rppd         w=0.5u l=25.89u b=0
-XCGLN   xp    gln                 cap_cmim     w=28u l=28u
-XRGLP   xn    glp   VSS           rppd         w=0.5u l=25.89u b=0
-XCGLP   xn    glp                 cap_cmim     w=28u l=28u
+* ON = EN and not RST
+XNR1  ON    ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XNR2  ON    RST   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XNR3  NRM   ENB   VDD   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
+XNR4  ON    RST   NRM   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
+XIWN  ONB   ON    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XIWP  ONB   ON    VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
 
-* ---------------------------------------------------------------------------
-* Gain trim segments
-* ---------------------------------------------------------------------------
-XT3P    VYP   glp   s3p   VDD     sg13_lv_pmos w=6.5u l=0.18u ng=1
-XK3P    s3p   t3b   VDD   VDD     sg13_lv_pmos w=2u l=0.13u ng=1
-XT2P    VYP   glp   s2p   VDD     sg13_lv_pmos w=2.7u l=0.18u ng=1
-XK2P    s2p   t2b   VDD   VDD     sg13_lv_pmos w=2u l=0.13u ng=1
-XT3N    VYN   gln   s3n   VDD     sg13_lv_pmos w=6.5u l=0.18u ng=1
-XK3N    s3n   t3b   VDD   VDD     sg13_lv_pmos w=2u l=0.13u ng=1
-XT2N    VYN   gln   s2n   VDD     sg13_lv_pmos w=2.7u l=0.18u ng=1
-XK2N    s2n   t2b   VDD   VDD     sg13_lv_pmos w=2u l=0.13u ng=1
+* ----------------------------------------------------------------------------
+* offset transconductor
+* ----------------------------------------------------------------------------
+* bias, tens of nA
+XOB1  OB1   VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=24u ng=1  $ 1/320 of a unit
+XOB2  OB1   OB1   VDD   VDD  sg13_lv_pmos w=0.5u l=4u ng=1    $ mirror input
+XOB3  OB3   OB1   VDD   VDD  sg13_lv_pmos w=0.15u l=4u ng=1   $ 0.3 of the mirror input
+XOB4  OB3   OB3   VSS   VSS  sg13_lv_nmos w=0.3u l=1u ng=1    $ matches XOT1
 
-* ---------------------------------------------------------------------------
-* Offset correction
-* ---------------------------------------------------------------------------
-XSA1    gdn   hold  sa1   VSS     sg13_lv_nmos w=4u l=0.5u ng=1
-XSA2    glp   mid   sa2   VSS     sg13_lv_nmos w=4u l=0.5u ng=1
-XRSA    sa1   sa2   VSS           rppd         w=0.5u l=153.58u b=0
-XQA1    sa1   VBN   VSS   VSS     sg13_lv_nmos w=1u l=2u ng=1
-XQA2    sa2   VBN   VSS   VSS     sg13_lv_nmos w=1u l=2u ng=1
-XSB1    gln   hold  sb1   VSS     sg13_lv_nmos w=4u l=0.5u ng=1
-XSB2    gdp   mid   sb2   VSS     sg13_lv_nmos w=4u l=0.5u ng=1
-XRSB    sb1   sb2   VSS           rppd         w=0.5u l=153.58u b=0
-XQB1    sb1   VBN   VSS   VSS     sg13_lv_nmos w=1u l=2u ng=1
-XQB2    sb2   VBN   VSS   VSS     sg13_lv_nmos w=1u l=2u ng=1
+* tail
+* XOT2 is shorted while OUT is low. With OUT high the tail is one device
+* 16 um long, which gives the one-sixteenth rate.
+XOT1  OT    OB3   OK    VSS  sg13_lv_nmos w=0.3u l=1u ng=1    $ full rate, 1:1 with XOB4
+XOT2  OK    OB3   VSS   VSS  sg13_lv_nmos w=0.3u l=15u ng=1   $ adds 15 um of length
+XOS   OK    OUTB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.5u ng=1  $ long enough to stay shut at ff_hot
 
-* hold capacitor
-* The capacitor returns to the averager midpoint rather than VSS, so the stored
-* offset rides on the output common mode through power-down.
-XCH     hold  mid                 cap_cmim     w=36u l=36u
-
-* ---------------------------------------------------------------------------
-* Offset transconductor
-* ---------------------------------------------------------------------------
-XOB1    ob1   VBN   VSS   VSS     sg13_lv_nmos w=0.15u l=8u ng=1
-XOB2    ob1   ob1   VDD   VDD     sg13_lv_pmos w=5u l=1u ng=1
-XOB3    ob3   ob1   VDD   VDD     sg13_lv_pmos w=0.15u l=3u ng=1
-XOB4    ob3   ob3   VSS   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOA1    oam   VYP   ot    VSS     sg13_lv_nmos w=0.3u l=4u ng=1
-XOA2    oo    VYN   ot    VSS     sg13_lv_nmos w=0.3u l=4u ng=1
-XOA3    oam   oam   VDD   VDD     sg13_lv_pmos w=1u l=12u ng=1
-XOA4    oo    oam   VDD   VDD     sg13_lv_pmos w=1u l=12u ng=1
-
-* tail, 1 um long while OUT is low and 16 um long while OUT is high
-XOT1    ot    ob3   ok1   VSS     sg13_lv_nmos w=1u l=1u ng=1
-XOT2    ok1   ob3   ok16  VSS     sg13_lv_nmos w=1u l=15u ng=1
-XOS1    ok1   outb  ok16  VSS     sg13_lv_nmos w=1u l=0.13u ng=1
-XOS2    ok16  on    VSS   VSS     sg13_lv_nmos w=1u l=0.13u ng=1
+* pair and mirror
+XOA1  OAM   VYP   OT    VSS  sg13_lv_nmos w=1u l=2u ng=1      $ weak inversion, 2 um2 for offset
+XOA2  OO    VYN   OT    VSS  sg13_lv_nmos w=1u l=2u ng=1      $ weak inversion, 2 um2 for offset
+XOA3  OAM   OAM   VDD   VDD  sg13_lv_pmos w=1u l=4u ng=1      $ long mirror for output resistance
+XOA4  OO    OAM   VDD   VDD  sg13_lv_pmos w=1u l=4u ng=1      $ long mirror for output resistance
 
 * output switch
-XOW1    oo    on    hold  VSS     sg13_lv_nmos w=0.3u l=0.5u ng=1
-XOW2    oo    onb   hold  VDD     sg13_lv_pmos w=0.3u l=0.5u ng=1
+* Two transmission gates in series, so that powered down the leakage into
+* HOLD passes two off devices.
+XOWN  OO    ON    OW    VSS  sg13_lv_nmos w=0.3u l=1u ng=1    $ long for low leakage
+XOWP  OO    ONB   OW    VDD  sg13_lv_pmos w=0.3u l=1u ng=1    $ long for low leakage
+XOVN  OW    ON    HOLD  VSS  sg13_lv_nmos w=0.3u l=1u ng=1    $ long for low leakage
+XOVP  OW    ONB   HOLD  VDD  sg13_lv_pmos w=0.3u l=1u ng=1    $ long for low leakage
 
-* ---------------------------------------------------------------------------
-* Reset switch
-* ---------------------------------------------------------------------------
-XRN     VYP   RST   VYN   VSS     sg13_lv_nmos w=40u l=0.13u ng=4
-XRP     VYP   rstb  VYN   VDD     sg13_lv_pmos w=40u l=0.13u ng=4
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-XCWVYP  VYP   VSS                 cparasitic   c=5f
-XCWVYN  VYN   VSS                 cparasitic   c=5f
-XCWXP   xp    VSS                 cparasitic   c=3f
-XCWXN   xn    VSS                 cparasitic   c=3f
-XCWTAIL tail  VSS                 cparasitic   c=3f
-XCWMID  mid   VSS                 cparasitic   c=3f
-XCWDP   DP    VSS                 cparasitic   c=3f
-XCWDN   DN    VSS                 cparasitic   c=3f
+* ----------------------------------------------------------------------------
+* wire loads
+* ----------------------------------------------------------------------------
+XCWYP VYP   VSS              cparasitic c=5f
+XCWYN VYN   VSS              cparasitic c=5f
+XCWSP SP    VSS              cparasitic c=3f
+XCWSN SN    VSS              cparasitic c=3f
+XCWDP DP    VSS              cparasitic c=3f
+XCWDN DN    VSS              cparasitic c=3f
+XCWH  HOLD  VSS              cparasitic c=3f
 
 .ends amplifier

@@ -118,3 +118,15 @@ During the 1 us burst OUT rises, falls and rises again. Its cause has not
 been examined yet. The record's figure takes the first rise after OUT's
 first fall, which here lies inside the long burst. Both the cycling and the
 record's reference edge are open and listed in signoff/pending.
+
+1.13 Slicer hysteresis kicked back by its own switch
+----------------------------------------------------
+Hysteresis was added by shunting the slicer's reference segment and the
+Y-path degeneration with a resistor each, switched by OUT, so that OUT falls
+near VY = +0.1 V. In the slicer block bench at ff_hot, a slow ramp through the
+threshold turned OUT high, low for 0.3 ns and high again. The rising gate of
+the shunt switch coupled through its overlap capacitance into RA, whose
+divider impedance is tens of kohm, and pulled the threshold back for a moment.
+A 55 fF cap_cmim on RA and on RB absorbs the kick. The slicer block bench then
+gives a rise at 271 to 334 mV and a fall at 84 to 122 mV at the three corners
+(schematic), with a single edge each way.

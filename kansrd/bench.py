@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, stimulus, trim
 
 NS = 1e-9
@@ -25,13 +27,21 @@ SEARCH_LOW = 10e-3
 SEARCH_HIGH = 60e-3
 SEARCH_RUNS = 7
 UNTRIMMED_CODE = 8
-POWER_DOWN = 200 * NS
+POWER_DOWN = 1e-3
+HOLD_STEP = 1e-6
+LONG_RESET = 100e-6
+SUPPLY_STEP = 20e-3
 ENABLE_START = 5 * NS
 READY = 50 * NS
 RESET_AFTER_ENABLE = 25 * NS
 REARM_GAP = 200 * NS
+LONG_BURST = 1000 * NS
+WEAK_PEAK = 16e-3
 PIN_OHMS = 200
 MAX_STEP = 10e-12
+NOISE_LOW = 1e6
+NOISE_BAND = 30e6
+NOISE_HIGH = 1e9
 
 
 class BenchError(Exception):
@@ -82,7 +92,13 @@ def step_points(level0, changes, edge=EDGE):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise):
+def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, state=None,
+              supply="VDD"):
+    """The macro between its pin sources, one transient and OUT written out.
+
+    With a state (node voltages from an earlier run) the operating point is
+    taken with every node held there, so the run continues from that state.
+    """
     vdd = setup.vdd
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     lines = [
@@ -92,7 +108,7 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise):
         f".include {setup.top}",
         ".option klu",
         "VDD VDD 0 {vdd}",
-        "XDUT INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD 0 kansrd",
+        f"XDUT INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT {supply} 0 kansrd",
         "COUT OUT 0 20f",
         f"VENS ENS 0 {pwl(enable)}",
         f"RENS ENS EN {PIN_OHMS}",
@@ -102,6 +118,8 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise):
     for index, bit in zip((3, 2, 1, 0), bits):
         lines += [f"VT{index} TS{index} 0 {bit * vdd:.4g}", f"RT{index} TS{index} TRIM{index} {PIN_OHMS}"]
     lines += sources
+    if state:
+        lines += [f".ic v({node})={value:.9g}" for node, value in sorted(state.items())]
     lines += [
         ".control",
         "set num_threads=1",
@@ -120,6 +138,28 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def hold_deck_text(setup, name, code, enable, reset, stop):
+    """A long stretch with no input at large steps, state written at the end.
+
+    The operating point is taken on, with RST low, so the hold capacitor starts
+    at its cancelling value.
+    """
+    text = deck_text(setup, name, code, stimulus.source_lines(), enable, reset, stop, False)
+    head, control = text.split(".control\n")
+    control = "\n".join([
+        "set num_threads=1",
+        "set filetype=ascii",
+        "op",
+        "save all",
+        f"tran {HOLD_STEP:.3e} {stop:.6e} {stop - 10 * HOLD_STEP:.6e} {HOLD_STEP:.3e}",
+        "write state.raw all",
+        "rusage everything",
+        ".endc",
+        ".end",
+    ])
+    return head + ".control\n" + control + "\n"
 
 
 def run_ngspice(folder, deck):
@@ -152,10 +192,12 @@ def static_lines(vdd, code=UNTRIMMED_CODE):
     return lines
 
 
-def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise):
+def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise, state=None,
+             supply="VDD"):
     setup.runs += 1
     folder = setup.folder / f"{setup.runs:02d}_{name}"
-    text = run_ngspice(folder, deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise))
+    text = run_ngspice(folder, deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise,
+                                         state, supply))
     offset = None
     for line in text.splitlines():
         if line.startswith("offset_op_v"):
@@ -165,6 +207,26 @@ def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise):
     time, (out,) = measure.read_wrdata(folder / "wave.txt")
     setup.last_log = text
     return time, out, offset
+
+
+def held_state(setup, name, code, enable, reset, stop):
+    """Node voltages of the macro after a long stretch with no input."""
+    setup.runs += 1
+    folder = setup.folder / f"{setup.runs:02d}_{name}"
+    run_ngspice(folder, hold_deck_text(setup, name, code, enable, reset, stop))
+    # the macro's own nodes only, since the bench's sources drive the rest
+    state = {node: value for node, value in measure.read_raw_state(folder / "state.raw").items()
+             if node.lower().startswith("xdut.")}
+    if not state:
+        raise BenchError(f"no node of the macro in {folder / 'state.raw'}")
+    return state
+
+
+def power_down(setup, code):
+    """State after the guaranteed power-down: EN falls and RST rises at ENABLE_START."""
+    vdd = setup.vdd
+    return held_state(setup, f"hold_{code}", code, step_points(vdd, [(ENABLE_START, 0.0)]),
+                      step_points(0.0, [(ENABLE_START, vdd)]), ENABLE_START + POWER_DOWN)
 
 
 # ----------------------------------------------------------------------------
@@ -178,9 +240,9 @@ def enable_on(vdd):
     return [(0.0, vdd)]
 
 
-def probe(setup, code, seed, length):
+def probe(setup, code, seed, length, extra=()):
     """Quiet time after reset release with a noise record, stopping at OUT's first move."""
-    sources = stimulus.source_lines(noise=seed)
+    sources = stimulus.source_lines(noise=seed) + list(extra)
     time, out, _ = simulate(setup, f"probe_{seed}_{code}", code, sources, enable_on(setup.vdd),
                             reset_pulse(setup.vdd), RELEASE + length, True)
     return measure.quiet_ns(time, out, setup.vdd, RELEASE, length)
@@ -222,15 +284,39 @@ def threshold(setup, code):
 
 
 def enable_run(setup, code):
+    """Enable after the guaranteed power-down, then noise and a burst 50 ns later.
+
+    The power-down runs on its own with large steps and no input, and this run
+    continues from its last state with EN still low for ENABLE_START.
+    """
     vdd = setup.vdd
-    rise = ENABLE_START + POWER_DOWN
-    enable = step_points(vdd, [(ENABLE_START, 0.0), (rise, vdd)])
-    reset = step_points(0.0, [(ENABLE_START, vdd), (rise + RESET_AFTER_ENABLE, 0.0)])
+    state = power_down(setup, code)
+    rise = ENABLE_START
+    enable = step_points(0.0, [(rise, vdd)])
+    reset = step_points(vdd, [(rise + RESET_AFTER_ENABLE, 0.0)])
     onset = rise + READY
     sources = stimulus.source_lines([(BURST_PEAK, onset)], noise="verify")
     time, out, _ = simulate(setup, f"enable_{code}", code, sources, enable, reset,
-                            onset + 35 * NS, True)
+                            onset + 35 * NS, True, state)
     return measure.detect_ns(time, out, vdd, onset, rise + RESET_AFTER_ENABLE + EDGE / 2)
+
+
+def long_reset_run(setup, code):
+    """Quiet time and detection after a 100 us reset, noise from the release on.
+
+    The burst comes 100 ns after release, so quiet_ns reads 100 ns or more
+    when noise alone leaves OUT low.
+    """
+    vdd = setup.vdd
+    state = held_state(setup, f"reset_{code}", code, enable_on(vdd),
+                       step_points(0.0, [(ENABLE_START, vdd)]), ENABLE_START + LONG_RESET)
+    release = ENABLE_START + EDGE / 2
+    onset = release + 100 * NS
+    sources = stimulus.source_lines([(BURST_PEAK, onset)], noise="verify")
+    time, out, _ = simulate(setup, f"after_reset_{code}", code, sources, enable_on(vdd),
+                            step_points(vdd, [(ENABLE_START, 0.0)]), onset + 35 * NS, True, state)
+    quiet = measure.quiet_ns(time, out, vdd, release, onset + 35 * NS - release)
+    return quiet, measure.detect_ns(time, out, vdd, onset, release)
 
 
 def rearm_run(setup, code):
@@ -296,18 +382,25 @@ def bench_cost(setup):
 
 
 def bench_longburst(setup):
-    """A 1 us burst, then a 40 mV burst 200 ns after its end, at the trimmed code."""
+    """A 1 us burst and a 40 mV burst 200 ns after its end; a 1 us burst of 16 mV."""
     result = find_code(setup)
     figure("code", result.code)
     vdd = setup.vdd
-    second = ONSET + 1000 * NS + REARM_GAP
-    sources = stimulus.source_lines([(BURST_PEAK, ONSET, 1000 * NS), (BURST_PEAK, second)])
+    second = ONSET + LONG_BURST + REARM_GAP
+    sources = stimulus.source_lines([(BURST_PEAK, ONSET, LONG_BURST), (BURST_PEAK, second)])
     time, out, _ = simulate(setup, f"longburst_{result.code}", result.code, sources, enable_on(vdd),
                             reset_pulse(vdd), second + 35 * NS, False)
-    delay = measure.rearm_ns(time, out, vdd, second, RELEASE)
+    figure("edges_long", measure.rising_edges(time, out, vdd, RELEASE, second))
+    delay = measure.detect_after_fall_ns(time, out, vdd, second)
     if delay is None:
-        raise NoFigure("OUT did not rise, fall and rise again after the long burst")
+        raise NoFigure("OUT did not fall after the long burst and rise again")
     figure("detect_ns", delay)
+
+    sources = stimulus.source_lines([(WEAK_PEAK, ONSET, LONG_BURST)])
+    stop = ONSET + LONG_BURST + 100 * NS
+    time, out, _ = simulate(setup, f"weakburst_{result.code}", result.code, sources, enable_on(vdd),
+                            reset_pulse(vdd), stop, False)
+    figure("edges_16mv", measure.rising_edges(time, out, vdd, RELEASE, stop))
 
 
 def bench_rearm(setup):
@@ -319,6 +412,97 @@ def bench_rearm(setup):
     figure("detect_ns", delay)
 
 
+def device_noise(setup):
+    """Loop-open noise density at DP - DN and the differential impedance there.
+
+    RST high clamps SQ2's gates, which opens the loop. KLU is left out because
+    it breaks .noise.
+    """
+    vdd = setup.vdd
+    lines = [f"kansrd device noise", f".include {setup.header}", f".include {setup.netlist}",
+             f".include {setup.top}", "VDD VDD 0 {vdd}"]
+    lines += [line if not line.startswith("VRST") else f"VRST RST 0 {vdd}" for line in static_lines(vdd)]
+    lines += [
+        "RSP INP 0 50",
+        "RSN INN 0 50",
+        "VNREF NREF 0 DC 0 AC 1",
+        "RNREF NREF 0 1k",
+        "IDP 0 xdut.dp DC 0 AC 0.5u",
+        "IDN xdut.dn 0 DC 0 AC 0.5u",
+        ".control",
+        "set num_threads=1",
+        f"noise v(xdut.dp,xdut.dn) VNREF dec 20 {NOISE_LOW:.3e} {NOISE_HIGH:.3e}",
+        "setplot noise1",
+        "wrdata density.txt onoise_spectrum",
+        "ac lin 1 1meg 1meg",
+        "let z = abs(v(xdut.dp)-v(xdut.dn))/1u",
+        "echo impedance_ohm {$&z}",
+        ".endc",
+        ".end",
+    ]
+    setup.runs += 1
+    folder = setup.folder / f"{setup.runs:02d}_device_noise"
+    text = run_ngspice(folder, "\n".join(lines) + "\n")
+    frequency, (density,) = measure.read_wrdata(folder / "density.txt")
+    band = (frequency >= NOISE_LOW) & (frequency <= NOISE_BAND)
+    if not band.any():
+        raise BenchError(f"no noise points below {NOISE_BAND:.3g} Hz in {folder}")
+    impedance = None
+    for line in text.splitlines():
+        if line.startswith("impedance_ohm"):
+            impedance = float(line.split()[1].strip("{}"))
+    if impedance is None or impedance <= 0:
+        raise BenchError(f"no impedance at DP - DN in {folder / 'run.log'}")
+    return float(np.median(density[band])), impedance
+
+
+def bench_devnoise(setup):
+    """Quiet probe at the trimmed code with the loop's own noise injected at DP - DN.
+
+    The .noise density is taken as a white current into the node's own
+    impedance, which is what the loads', squarers' and resistors' noise is.
+    """
+    voltage, impedance = device_noise(setup)
+    current = voltage / impedance
+    figure("vn_dpdn_nv", voltage * 1e9)
+    figure("impedance_kohm", impedance / 1e3)
+    figure("in_pa", current * 1e12)
+    result = find_code(setup)
+    figure("code", result.code)
+    extra = stimulus.device_noise_lines("xdut.dn", "xdut.dp", current)
+    code = result.code
+    quiet = probe(setup, code, "verify", QUIET_LENGTH, extra)
+    figure("quiet_ns", quiet)
+    while quiet < QUIET_LENGTH / NS - 1e-6 and code > 0:
+        code -= 1
+        quiet = probe(setup, code, "verify", QUIET_LENGTH, extra)
+    figure("quiet_code", code)
+    figure("backoff", result.searched - code if result.quiet_found else 0)
+
+
+def bench_longreset(setup):
+    result = find_code(setup)
+    figure("code", result.code)
+    quiet, delay = long_reset_run(setup, result.code)
+    figure("quiet_ns", quiet)
+    if delay is None:
+        raise NoFigure("OUT never rose after the long reset")
+    figure("detect_ns", delay)
+
+
+def bench_supplystep(setup):
+    """Noise alone at the trimmed code, with the supply stepped up and back down."""
+    result = find_code(setup)
+    figure("code", result.code)
+    vdd = setup.vdd
+    up = RELEASE + 40 * NS
+    step = step_points(0.0, [(up, SUPPLY_STEP), (up + 60 * NS, 0.0)])
+    sources = stimulus.source_lines(noise="verify") + [f"VSTEP VDDX VDD {pwl(step)}"]
+    time, out, _ = simulate(setup, f"supply_{result.code}", result.code, sources, enable_on(vdd),
+                            reset_pulse(vdd), RELEASE + QUIET_LENGTH, True, supply="VDDX")
+    figure("quiet_ns", measure.quiet_ns(time, out, vdd, RELEASE, QUIET_LENGTH))
+
+
 BENCHES = {
     "trim": bench_trim,
     "threshold": bench_threshold,
@@ -327,6 +511,9 @@ BENCHES = {
     "rearm": bench_rearm,
     "cost": bench_cost,
     "longburst": bench_longburst,
+    "devnoise": bench_devnoise,
+    "longreset": bench_longreset,
+    "supplystep": bench_supplystep,
 }
 
 

@@ -8,8 +8,9 @@ from . import bench
 
 NOISE_RMS = 8e-3
 CODES = range(16)
-VX_STEP = 0.05
-U_STEP = 0.1
+U_NEAR = 0.05
+U_FULL = 0.5
+UNTRIMMED_MSB = bench.UNTRIMMED_CODE >> 2
 
 
 class LoopError(Exception):
@@ -29,7 +30,11 @@ def run(setup, name, body, control):
 
 
 def core_body(vdd, lsb, msb):
-    """Bias, core, trim, amplifier and slicer with VX and SQ2's gates forced."""
+    """The macro's blocks with VX and SQ2's four gates forced and OUT held low.
+
+    The core and the amplifier see OUT low, as they do before a detection, so
+    a large forced U cannot clamp the gates that the sources drive.
+    """
     bits = {3: msb >> 1 & 1, 2: msb & 1, 1: lsb >> 1 & 1, 0: lsb & 1}
     lines = [
         "XBIAS EN VBN VBP VDD 0 bias",
@@ -42,11 +47,14 @@ def core_body(vdd, lsb, msb):
         "VU VU 0 0",
         "BGP GP 0 V = v(VB2) + 0.5*v(VU)",
         "BGN GN 0 V = v(VB2) - 0.5*v(VU)",
-        "XCORE VXP VXN VXC VYP VYN DP DN GP GN VB2 S0P S0N S1P S1N RST EN VBN VBP VDD 0 detector_core",
-        "XAMP DP DN VYP VYN OUT EN RST TRIM3 TRIM2 VBN VBP VDD 0 amplifier",
-        "XTRIM TRIM1 TRIM0 GP GN VB2 S0P S0N S1P S1N VDD 0 trim_dac",
+        "BGR GR 0 V = v(VB2)",
+        "XCORE VXP VXN VXC VYP VYN VYC OUTL RST EN DP DN GP GN GR VB2 S0P S0N S1P S1N VBN VBP VDD 0"
+        " detector_core",
+        "XAMP DP DN VYP VYN VYC OUTL EN RST D1P D1N D2P D2N D3P D3N VBN VBP VDD 0 amplifier",
+        "XTRIM TRIM3 TRIM2 TRIM1 TRIM0 GP GN GR S0P S0N S1P S1N D1P D1N D2P D2N D3P D3N VDD 0 trim_dac",
         "XSLICE VYP VYN EN OUT VBN VBP VDD 0 slicer",
         "COUT OUT 0 20f",
+        "VOUTL OUTL 0 0",
         f"VEN EN 0 {vdd}",
         "VRST RST 0 0",
         "IDP 0 DP DC 0 AC 0.5u",
@@ -62,14 +70,23 @@ def squarer_gains(setup, lsb):
         "let vd = v(dp)-v(dn)",
         "let g = (vd[0]+vd[2]-2*vd[1])/2/2.5e-3",
         "echo lg_g {$&g}",
-        "dc VU -100m 100m 100m",
+        f"dc VU -{U_NEAR} {U_NEAR} {U_NEAR}",
         "let vd = v(dp)-v(dn)",
-        "let k = (vd[0]+vd[2]-2*vd[1])/2/1e-2",
+        f"let k = (vd[0]+vd[2]-2*vd[1])/2/{U_NEAR**2}",
         "let odd = 100*abs(vd[2]-vd[0])/(vd[0]+vd[2]-2*vd[1])",
+        f"let slope = abs(vd[2]-vd[0])/{2 * U_NEAR}",
         "echo lg_k {$&k}",
         "echo lg_odd {$&odd}",
+        "echo lg_slope {$&slope}",
     ]
-    return run(setup, f"squarer_{lsb}", core_body(setup.vdd, lsb, 0), control)
+    if lsb == 0:
+        control += [
+            f"dc VU 0 {U_FULL} 10m",
+            "let vd = v(dp)-v(dn)",
+            "let full = maximum(vd)-vd[0]",
+            "echo lg_full {$&full}",
+        ]
+    return run(setup, f"squarer_{lsb}", core_body(setup.vdd, lsb, UNTRIMMED_MSB), control)
 
 
 def amplifier_gain(setup, msb):
@@ -100,6 +117,9 @@ def coupling_and_input(setup):
         "RSN SN INN 50",
     ]
     control = [
+        "op",
+        "let offset = 1000*(v(xdut.dp)-v(xdut.dn))",
+        "echo lg_offset {$&offset}",
         "ac lin 1 4.1g 4.1g",
         "let a = abs(v(xdut.vxp)-v(xdut.vxn))",
         "echo lg_a {$&a}",
@@ -140,30 +160,56 @@ def loop_table(setup):
     return common, squarer, amplifier, figures
 
 
+def summary(common, squarer, amplifier, figures):
+    """Figures of the loop, from the block runs of one corner or sample."""
+    kappa = common["kappa"]
+    b_untrimmed = amplifier[UNTRIMMED_MSB]["b"]
+    steps = [figures[i + 1] / figures[i] - 1 for i in range(15)]
+    return {
+        "a": common["a"],
+        "b": amplifier[0]["b"],
+        "b_code8": b_untrimmed,
+        "g_per_v": squarer[0]["g"],
+        "k_per_v": squarer[0]["k"],
+        "kappa": kappa,
+        "tau_ns": amplifier[0]["tau"] * 1e9,
+        "u_star_mv": 1e3 / (kappa * b_untrimmed * squarer[0]["k"]),
+        "sq2_full_mv": squarer[0]["full"] * 1e3,
+        "vy_full_v": squarer[0]["full"] * amplifier[0]["b"],
+        "sq2_asymmetry_pct": squarer[0]["odd"],
+        "sq2_linear_gain": kappa * b_untrimmed * squarer[0]["slope"],
+        "dp_dn_offset_mv": common["offset"],
+        "loop_code0": figures[0],
+        "loop_code7": figures[7],
+        "loop_code8": figures[8],
+        "loop_code15": figures[15],
+        "worst_step_pct": min(steps) * 100,
+        "largest_step_pct": max(steps) * 100,
+        "range": figures[15] / figures[0],
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kansrd.loopgain")
     parser.parse_args(argv)
     try:
         setup = bench.Setup()
         common, squarer, amplifier, figures = loop_table(setup)
+        values = summary(common, squarer, amplifier, figures)
     except (bench.BenchError, LoopError, ValueError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
-    steps = [figures[i + 1] / figures[i] - 1 for i in range(15)]
+    except KeyError as error:
+        print(f"loopgain: missing figure {error}", file=sys.stderr)
+        return 1
     for code, value in enumerate(figures):
         print(f"loop figure code {code:2d}  {value:.4g}")
-    print(f"a = {common['a']:.4g}")
-    print(f"b = {amplifier[0]['b']:.4g}")
-    print(f"g_per_v = {squarer[0]['g']:.4g}")
-    print(f"k_per_v = {squarer[0]['k']:.4g}")
-    print(f"kappa = {common['kappa']:.4g}")
-    print(f"tau_ns = {amplifier[0]['tau'] * 1e9:.4g}")
-    print(f"sq2_asymmetry_pct = {squarer[0]['odd']:.4g}")
-    for code in (0, 7, 8, 15):
-        print(f"loop_code{code} = {figures[code]:.4g}")
-    print(f"worst_step_pct = {min(steps) * 100:.4g}")
-    print(f"largest_step_pct = {max(steps) * 100:.4g}")
-    print(f"range = {figures[15] / figures[0]:.4g}")
+    for msb in range(4):
+        print(f"b at gain code {msb}  {amplifier[msb]['b']:.4g}")
+    for lsb in range(4):
+        print(f"k at slice code {lsb}  {squarer[lsb]['k']:.4g}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -94,7 +94,85 @@ def rearm_ns(time, out, vdd, onset, release):
     return (edge - onset) * 1e9
 
 
+def rising_edges(time, out, vdd, start, stop):
+    """Number of rises of OUT through half the supply between start and stop."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(out, dtype=float) > vdd / 2
+    inside = (time[1:] >= start) & (time[1:] <= stop)
+    return int(np.sum(above[1:] & ~above[:-1] & inside))
+
+
+def detect_after_fall_ns(time, out, vdd, onset):
+    """Onset to the first rise of OUT after its last fall before the onset, in ns.
+
+    A rise before the onset reads negative, and so does an OUT that never fell
+    after the earlier burst. None means that OUT never rises after that fall.
+    """
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    falls = []
+    edge = first_crossing(time, out, vdd / 2, rising=False)
+    while edge is not None and edge < onset:
+        falls.append(edge)
+        edge = first_crossing(time, out, vdd / 2, rising=False, after=edge + 1e-15)
+    after = falls[-1] if falls else 0.0
+    rise = first_crossing(time, out, vdd / 2, rising=True, after=after)
+    if rise is None:
+        return None
+    return (rise - onset) * 1e9
+
+
 def format_figure(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} has no finite value")
     return f"{name} = {value:.4g}"
+
+
+def read_raw_state(path):
+    """Node voltages at the last point of an ASCII ngspice rawfile.
+
+    Branch currents and the time vector are left out, so that what comes back
+    can be written as initial conditions of a following run.
+    """
+    try:
+        lines = open(path, errors="replace").read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    try:
+        count = next(int(line.split(":")[1]) for line in lines if line.startswith("No. Variables:"))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: not an ASCII rawfile") from error
+    variables = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) < 3:
+            raise MeasureError(f"{path}: garbled variable line {line!r}")
+        variables.append((words[1], words[2]))
+    numbers = []
+    for line in lines[values_at:]:
+        words = line.split()
+        if not words:
+            continue
+        numbers.append(words[-1])
+    points = len(numbers) // count
+    if points < 1 or len(numbers) != points * count:
+        raise MeasureError(f"{path}: {len(numbers)} values for {count} variables")
+    last = numbers[(points - 1) * count:]
+    state = {}
+    for (name, kind), text in zip(variables, last):
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable value {text!r} of {name}") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: non-finite value of {name}")
+        if kind != "voltage" or "#" in name:
+            continue
+        if name.startswith(("v(", "V(")) and name.endswith(")"):
+            name = name[2:-1]
+        state[name] = value
+    if not state:
+        raise MeasureError(f"{path}: no node voltages")
+    return state

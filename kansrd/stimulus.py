@@ -13,7 +13,9 @@ NOISE_RMS_V = 8e-3
 NOISE_TONES = 400
 NOISE_SPACING_HZ = 5e6
 NOISE_LOW_HZ = 3e9
-NOISE_SEEDS = ("trim", "verify")
+NOISE_SEEDS = ("trim", "verify", "device")
+DEVICE_LOW_HZ = 0.0
+DEVICE_TONES = 200
 
 
 def seed_number(name):
@@ -23,7 +25,7 @@ def seed_number(name):
     return zlib.crc32(name.encode())
 
 
-def noise_tones(name, rms=NOISE_RMS_V):
+def noise_tones(name, rms=NOISE_RMS_V, low=NOISE_LOW_HZ, count=NOISE_TONES):
     """Frequencies, amplitudes and phases of one noise record.
 
     The tones sit 5 MHz apart in the middle of their bins, so the record
@@ -32,9 +34,9 @@ def noise_tones(name, rms=NOISE_RMS_V):
     if rms < 0:
         raise ValueError("noise rms must not be negative")
     rng = np.random.default_rng(seed_number(name))
-    frequencies = NOISE_LOW_HZ + (np.arange(NOISE_TONES) + 0.5) * NOISE_SPACING_HZ
-    amplitudes = rng.rayleigh(1.0, NOISE_TONES)
-    phases = rng.uniform(0.0, 2 * math.pi, NOISE_TONES)
+    frequencies = low + (np.arange(count) + 0.5) * NOISE_SPACING_HZ
+    amplitudes = rng.rayleigh(1.0, count)
+    phases = rng.uniform(0.0, 2 * math.pi, count)
     amplitudes *= rms / math.sqrt(np.sum(amplitudes**2) / 2)
     return frequencies, amplitudes, phases
 
@@ -81,9 +83,25 @@ def burst_expression(peak, onset, length=BURST_S):
 
 def noise_lines(node, name, rms=NOISE_RMS_V):
     """Behavioural source lines for a noise record, one tone a line."""
-    frequencies, amplitudes, phases = noise_tones(name, rms)
-    lines = [f"BNOISE {node} 0 V = 0"]
-    for f, a, p in zip(frequencies, amplitudes, phases):
+    return tone_lines(f"BNOISE {node} 0 V", noise_tones(name, rms))
+
+
+def device_noise_lines(positive, negative, density):
+    """Baseband current record of a white density (A/rtHz) from 0 to 1 GHz.
+
+    It flows from `positive` to `negative` through the source, so it pushes the
+    two nodes apart as the devices' own noise does.
+    """
+    if density < 0:
+        raise ValueError("noise density must not be negative")
+    rms = density * math.sqrt(DEVICE_TONES * NOISE_SPACING_HZ)
+    tones = noise_tones("device", rms, DEVICE_LOW_HZ, DEVICE_TONES)
+    return tone_lines(f"BDEVICE {positive} {negative} I", tones)
+
+
+def tone_lines(element, tones):
+    lines = [f"{element} = 0"]
+    for f, a, p in zip(*tones):
         lines.append(f"+ + {a:.6e}*sin({2 * math.pi * f:.10e}*time+{p:.6f})")
     return lines
 

@@ -98,3 +98,82 @@ def test_figure_refuses_missing_value():
     with pytest.raises(measure.MeasureError):
         measure.format_figure("detect_ns", None)
     assert measure.format_figure("detect_ns", 12.345) == "detect_ns = 12.35"
+
+
+def pulses(edges, stop=400e-9, vdd=1.2):
+    """OUT high between each (rise, fall) pair, sampled every 0.1 ns."""
+    time = np.arange(0, stop, 0.1e-9)
+    out = np.zeros_like(time)
+    for rise, fall in edges:
+        out[(time >= rise) & (time < fall)] = vdd
+    return time, out
+
+
+def test_rising_edges_counts_each_rise():
+    time, out = pulses([(20e-9, 30e-9), (50e-9, 60e-9), (100e-9, 300e-9)])
+    assert measure.rising_edges(time, out, 1.2, 0, 400e-9) == 3
+    assert measure.rising_edges(time, out, 1.2, 40e-9, 400e-9) == 2
+    assert measure.rising_edges(time, out, 1.2, 0, 10e-9) == 0
+
+
+def test_detect_after_fall_uses_last_fall():
+    time, out = pulses([(20e-9, 30e-9), (50e-9, 60e-9), (212e-9, 300e-9)])
+    assert measure.detect_after_fall_ns(time, out, 1.2, 200e-9) == pytest.approx(12, abs=0.2)
+
+
+def test_detect_after_fall_out_still_high():
+    time, out = pulses([(20e-9, 350e-9)])
+    assert measure.detect_after_fall_ns(time, out, 1.2, 200e-9) == pytest.approx(-180, abs=0.2)
+
+
+def test_detect_after_fall_early_rise_reads_negative():
+    time, out = pulses([(20e-9, 30e-9), (190e-9, 300e-9)])
+    assert measure.detect_after_fall_ns(time, out, 1.2, 200e-9) == pytest.approx(-10, abs=0.2)
+
+
+def test_detect_after_fall_no_rise():
+    time, out = pulses([(20e-9, 30e-9)])
+    assert measure.detect_after_fall_ns(time, out, 1.2, 200e-9) is None
+
+
+RAW = """Title: state
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xdut.hold)\tvoltage
+\t2\txdut.dp\tvoltage
+\t3\ti(vdd)\tcurrent
+Values:
+ 0\t1.0e-3
+\t0.50
+\t0.80
+\t-1.0e-3
+
+ 1\t1.1e-3
+\t0.45
+\t0.81
+\t-2.0e-3
+"""
+
+
+def test_raw_state_takes_the_last_point(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    assert measure.read_raw_state(path) == {"xdut.hold": 0.45, "xdut.dp": 0.81}
+
+
+def test_raw_state_short_values_fail(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW.rsplit("\t0.81", 1)[0])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw_state(path)
+
+
+def test_raw_state_not_a_rawfile(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text("time v(out)\n0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw_state(path)

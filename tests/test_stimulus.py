@@ -88,3 +88,20 @@ def test_long_burst_length():
     assert alive[-1] == pytest.approx(1.01e-6, abs=40e-12)
     with pytest.raises(ValueError):
         stimulus.burst_expression(40e-3, 0, 0.5e-9)
+
+
+def test_device_record_density():
+    density = 2e-12
+    lines = stimulus.device_noise_lines("a", "b", density)
+    assert lines[0].startswith("BDEVICE a b I")
+    frequencies, amplitudes, _ = stimulus.noise_tones("device", 1.0, stimulus.DEVICE_LOW_HZ,
+                                                      stimulus.DEVICE_TONES)
+    assert frequencies[0] < 5e6 and frequencies[-1] < 1e9
+    rms = density * math.sqrt(1e9)
+    total = math.sqrt(sum(float(line.split("*")[0].split()[-1]) ** 2 for line in lines[1:]) / 2)
+    assert total == pytest.approx(rms, rel=1e-3)
+
+
+def test_device_record_negative_density_fails():
+    with pytest.raises(ValueError):
+        stimulus.device_noise_lines("a", "b", -1e-12)

@@ -1,272 +1,221 @@
 amplifier block testbench
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * amplifier.sp  block testbench of the detector amplifier
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
-.param vcm = {0.68*vdd}
-.param vid = 0
-.param t2v = 0
-.param t3v = 0
+.param vcm  = {0.68*vdd}
+.param vid  = 0
+.param code = 3
+.param iy   = 0
+.param ain  = 0.5
 .csparam vddc = {vdd}
 
-* ---------------------------------------------------------------------------
-* Supplies and bias stand-in
-* ---------------------------------------------------------------------------
-VDD  vdd  0 {vdd}
-VDDA vdda 0 {vdd}
-VSS  vss  0 0
+* ----------------------------------------------------------------------------
+* supplies and bias
+* ----------------------------------------------------------------------------
+* The bias cell has its own supply so that idd is the amplifier's alone.
+VDD   vdd   0     {vdd}
+VDDB  vddb  0     {vdd}
+XBIAS en    vbn   vbp   vddb  0     bias
 
-IBN vdd vbn 10u
-XBN vbn vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-IBP vbp vss 10u
-XBP vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* ----------------------------------------------------------------------------
+* detector core stand-in, 8 kohm a side at its common mode
+* ----------------------------------------------------------------------------
+VIP   sp    sp1   dc {vcm+vid/2} ac {ain}
+VIPS  sp1   0     dc 0 pulse(0 0 0 1n 1n 1 2)
+VIN   sn    sn1   dc {vcm-vid/2} ac {ain} 180
+VINS  sn1   0     dc 0 pulse(0 0 0 1n 1n 1 2)
+RSP   sp    dp    8k
+RSN   sn    dn    8k
 
-* bias lines pulled to their off levels while EN is low
-SBN vbn vss enoff vss swclamp
-SBP vdd vbp enoff vss swclamp
-VENO enoff vss dc 0 pulse(0 0 0 1n 1n 1 2)
-.model swclamp sw vt=0.6 vh=0.05 ron=100 roff=1e12
+* ----------------------------------------------------------------------------
+* control pins, 200 ohm and 100 ps edges
+* ----------------------------------------------------------------------------
+VEN   en0   0     dc {vdd} pulse({vdd} {vdd} 0 100p 100p 1 2)
+VRST  rst0  0     dc 0 pulse(0 0 0 100p 100p 1 2)
+REN   en0   en    200
+RRST  rst0  rst   200
 
-* ---------------------------------------------------------------------------
-* Detector core stand-in, 5 kohm and 1 pF a side
-* ---------------------------------------------------------------------------
-VIP  sp  sp1 dc {vcm+vid/2} ac 0.5
-VIPS sp1 vss dc 0 pulse(0 0 0 1n 1n 1 2)
-VIN  sn  sn1 dc {vcm-vid/2} ac 0.5 180
-VINS sn1 vss dc 0 pulse(0 0 0 1n 1n 1 2)
-RSP  sp  dp  5k
-RSN  sn  dn  5k
-CSP  dp  vss 1p
-CSN  dn  vss 1p
+* slicer stand-in, VYP against VYN at its 0.3 V threshold
+BSL   out0  0     v = {vdd}*0.5*(1+tanh((v(vyp)-v(vyn)-0.3)/0.01))
+ROUT  out0  out   200
+XCO   out   0     cparasitic c=20f
 
-* ---------------------------------------------------------------------------
-* Control pins, 200 ohm and 100 ps edges
-* ---------------------------------------------------------------------------
-VEN  en0  vss dc {vdd} pulse({vdd} {vdd} 0 100p 100p 1 2)
-VRST rst0 vss dc 0 pulse(0 0 0 100p 100p 1 2)
-VT2  t20  vss dc {t2v*vdd}
-VT3  t30  vss dc {t3v*vdd}
-REN  en0  en  200
-RRST rst0 rst 200
-RT2  t20  t2  200
-RT3  t30  t3  200
+* ----------------------------------------------------------------------------
+* trim switches as in trim_dac, MSB code = 2*TRIM3 + TRIM2
+* ----------------------------------------------------------------------------
+VG3   g3    0     {code >= 1 ? vdd : 0}
+VG2   g2    0     {code >= 2 ? vdd : 0}
+VG1   g1    0     {code >= 3 ? vdd : 0}
+XS3   d3p   g3    d3n   0     sg13_lv_nmos w=8u l=0.13u ng=2
+XS2   d2p   g2    d2n   0     sg13_lv_nmos w=8u l=0.13u ng=2
+XS1   d1p   g1    d1n   0     sg13_lv_nmos w=8u l=0.13u ng=2
 
-* slicer stand-in, VYP against VYN with its 0.3 V threshold
-BSL  out0 vss v = {vdd}*0.5*(1+tanh((v(vyp)-v(vyn)-0.3)/0.01))
-ROUT out0 out 200
-XCO  out  vss cparasitic c=20f
+* ----------------------------------------------------------------------------
+* device under test and loads
+* ----------------------------------------------------------------------------
+XDUT  dp dn vyp vyn vyc out en rst d1p d1n d2p d2n d3p d3n vbn vbp vdd 0
++     amplifier
 
-* ---------------------------------------------------------------------------
-* Device under test and loads
-* ---------------------------------------------------------------------------
-XDUT dp dn vyp vyn out en rst t3 t2 vbn vbp vdda vss amplifier
+* SQ2 coupling capacitors into 150 fF of gate, slicer input and wire
+XCLP  vyp   lp    cap_cmim w=31.6u l=31.6u
+XGLP  lp    0     cparasitic c=150f
+XCLN  vyn   ln    cap_cmim w=31.6u l=31.6u
+XGLN  ln    0     cparasitic c=150f
+XCSP  vyp   0     cparasitic c=10f
+XCSN  vyn   0     cparasitic c=10f
+XCWP  vyp   0     cparasitic c=10f
+XCWN  vyn   0     cparasitic c=10f
+XCLC  vyc   lc    cap_cmim w=31.6u l=31.6u
+XGLC  lc    0     cparasitic c=150f
 
-* SQ2 coupling capacitor into its gates with the slicer input, and wire
-XCLP vyp vss cap_cmim w=12.9u l=12.9u
-XCLN vyn vss cap_cmim w=12.9u l=12.9u
-XCWP vyp vss cparasitic c=20f
-XCWN vyn vss cparasitic c=20f
+* differential test current into the outputs, open except in the ro run
+IYP   0     vyp   dc 0 ac {iy}
+IYN   0     vyn   dc 0 ac {-iy}
 
-* hold-node forcing for the cold-start runs, open unless its control is high
-VHF  hf  vss dc 0
-VHFC hfc vss dc 0 pulse(0 0 0 1n 1n 1 2)
-SHF  xdut.hold hf hfc vss swforce
-.model swforce sw vt=0.6 vh=0.05 ron=10 roff=1e15
+* replica of one averager half, measured for the ro ratio
+* Keep its geometry equal to XRAP in the amplifier.
+VRR   rr    0     0.1
+XRR   rr    0     0     rppd w=1u l=110u b=0
 
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save vyp vyn dp dn xdut.hold xdut.mid vdda#branch
+save vyp vyn dp dn sp sn vyc out xdut.hold vdd#branch vrr#branch
 
-* ---------------------------------------------------------------------------
-* Operating point, no input
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* operating point, no input
+* ----------------------------------------------------------------------------
 op
-let vycm = (v(vyp)+v(vyn))/2
+let vycm = v(vyc)
 let vyidle = 1000*(v(vyp)-v(vyn))
-let hold = v(xdut.hold)
-set vycm0s = "$&vycm"
-echo "vy_cm_v = $&vycm"
+let rhalf = 0.1/abs(i(vrr))
+set rhalfs = "$&rhalf"
+let rhalfk = rhalf/1000
+echo "vyc_v = $&vycm"
 echo "vy_idle_mv = $&vyidle"
-echo "hold_v = $&hold"
+echo "r_half_kohm = $&rhalfk"
 
-* ---------------------------------------------------------------------------
-* Gain and trim steps, ratios taken at 10 MHz
-* ---------------------------------------------------------------------------
-ac lin 10 10meg 100meg
-let gd = (v(vyp)-v(vyn))/(v(dp)-v(dn))
-let g10 = mag(gd[0])
-let g100 = mag(gd[9])
-echo "gain_100meg = $&g100"
-echo "gain_10meg = $&g10"
-set g10s = "$&g10"
+* ----------------------------------------------------------------------------
+* gain at each MSB code, flatness and input capacitance
+* ----------------------------------------------------------------------------
+foreach k 0 1 2 3
+  alterparam code = $k
+  reset
+  ac lin 10 10meg 100meg
+  let b = mag((v(vyp)-v(vyn))/(v(dp)-v(dn)))
+  let b10 = b[0]
+  let flat = 20*log10(b[9]/b[0])
+  echo "b_code$k = $&b10"
+  echo "flat_db_code$k = $&flat"
+  set flat$k = "$&flat"
+end
 
-alterparam t2v = 1
+* input capacitance at DP, code 3 still loaded
+let ydp = (v(sp)-v(dp))/8k/v(dp)
+let cin = 1e15*imag(ydp)/(2*pi*frequency)
+let cin_max = vecmax(cin)
+echo "cin_dp_ff = $&cin_max"
+
+* worst flatness over the codes
+let flat_worst = $flat0
+foreach f $flat1 $flat2 $flat3
+  if abs($f) > abs(flat_worst)
+    let flat_worst = $f
+  end
+end
+echo "flatness_db = $&flat_worst"
+
+* ----------------------------------------------------------------------------
+* device output resistance against the averager half, code 3
+* ----------------------------------------------------------------------------
+alterparam code = 3
+alterparam iy = 0.5
+alterparam ain = 0
 reset
-ac lin 10 10meg 100meg
-let gd = (v(vyp)-v(vyn))/(v(dp)-v(dn))
-let r = mag(gd[0])/$g10s
-echo "gain_t2 = $&r"
+ac lin 1 1meg 1meg
+let yhalf = real(1/(v(vyp)-v(vyn)))
+let rdev = 1/(yhalf - 1/$rhalfs)
+let ro_ratio = rdev/$rhalfs
+echo "ro_ratio = $&ro_ratio"
+alterparam iy = 0
+alterparam ain = 0.5
 
-alterparam t2v = 0
-alterparam t3v = 1
-reset
-ac lin 10 10meg 100meg
-let gd = (v(vyp)-v(vyn))/(v(dp)-v(dn))
-let r = mag(gd[0])/$g10s
-echo "gain_t3 = $&r"
-
-alterparam t2v = 1
-reset
-ac lin 10 10meg 100meg
-let gd = (v(vyp)-v(vyn))/(v(dp)-v(dn))
-let r = mag(gd[0])/$g10s
-echo "gain_t23 = $&r"
-
-* ---------------------------------------------------------------------------
-* Offset left by the loop with 10 mV at DP-DN
-* ---------------------------------------------------------------------------
-alterparam t2v = 0
-alterparam t3v = 0
-alterparam vid = 10m
-reset
-op
-let vyo = 1000*(v(vyp)-v(vyn))
-echo "vy_offset_mv = $&vyo"
-
+* ----------------------------------------------------------------------------
+* cancelled VY offset for 25 mV at DP - DN, code 3
+* ----------------------------------------------------------------------------
 alterparam vid = 25m
 reset
 op
-let vyp25 = abs(1000*(v(vyp)-v(vyn)))
-set s25 = "$&vyp25"
+let vyp25 = 1000*(v(vyp)-v(vyn))
+let hp25 = v(xdut.hold)-v(vyc)
+echo "vy_offset_p25_mv = $&vyp25"
+echo "hold_p25_v = $&hp25"
 alterparam vid = -25m
 reset
 op
-let vyr = abs(1000*(v(vyp)-v(vyn)))
-if vyr < $s25
-  let vyr = $s25
-end
-echo "vy_offset25_mv = $&vyr"
+let vym25 = 1000*(v(vyp)-v(vyn))
+let hm25 = v(xdut.hold)-v(vyc)
+echo "vy_offset_m25_mv = $&vym25"
+echo "hold_m25_v = $&hm25"
 
-* ---------------------------------------------------------------------------
-* Offset-loop gain from the closed-loop response, T = A/H - 1
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* offset loop, T = A/H - 1 from the closed-loop gain
+* ----------------------------------------------------------------------------
+* The loop is an integrator, so A is the plateau taken at 1 MHz.
 alterparam vid = 0
 reset
-ac dec 20 100 10meg
+ac dec 20 100 1meg
 let hcl = (v(vyp)-v(vyn))/(v(dp)-v(dn))
-let aref = mag(hcl[90])
+let aref = mag(hcl[length(hcl)-1])
 let tl = aref/hcl - 1
 let tm = mag(tl)
-let k = 0
-let kc = -1
-while k < 90
-  if kc < 0
-    if tm[k] < 1
-      let kc = k
-    end
-  end
-  let k = k + 1
-end
-let fu = frequency[kc]
-let pm = 180 + 180/pi*ph(tl[kc])
-let tauac = 1e6/(2*pi*fu)
+let tph = 180/pi*cph(tl)
+unlet fu
+meas ac fu when tm=1 fall=1
+unlet phu
+meas ac phu find tph at=fu
+let pm = 180 + phu
+let tau = 1e6/(2*pi*fu)
 echo "offset_pm_deg = $&pm"
-echo "offset_tau_ac_us = $&tauac"
-
-* ---------------------------------------------------------------------------
-* Swing with the input overdriven, then reset against it
-* ---------------------------------------------------------------------------
-alter @vips[pulse] = [ 0 0.15 10e-9 100e-12 100e-12 1 2 ]
-alter @vins[pulse] = [ 0 -0.15 10e-9 100e-12 100e-12 1 2 ]
-alter @vrst[pulse] = [ 0 $&vddc 60e-9 100e-12 100e-12 1 2 ]
-tran 0.1n 100n
-let vdm = 1000*(v(vyp)-v(vyn))
-let idm = -1000*i(vdda)
-unlet idd
-meas tran idd avg idm from=1n to=9n > /dev/null
-echo "idd_ma = $&idd"
-unlet swing_mv
-meas tran swing_mv find vdm at=55n > /dev/null
-let swing = swing_mv/1000
-echo "swing_v = $&swing"
-unlet rst
-meas tran rst find vdm at=95n > /dev/null
-echo "reset_mv = $&rst"
-
-* ---------------------------------------------------------------------------
-* Offset-loop time constant from a 2 mV input step
-* ---------------------------------------------------------------------------
-alter @vips[pulse] = [ 0 1e-3 1e-6 1e-9 1e-9 1 2 ]
-alter @vins[pulse] = [ 0 -1e-3 1e-6 1e-9 1e-9 1 2 ]
-alter @vrst[pulse] = [ 0 0 0 100e-12 100e-12 1 2 ]
-tran 10n 30u 0 20n
-let vdm = 1000*(v(vyp)-v(vyn))
-unlet v1
-meas tran v1 find vdm at=1.5u > /dev/null
-unlet v2
-meas tran v2 find vdm at=5u > /dev/null
-unlet v3
-meas tran v3 find vdm at=30u > /dev/null
-let tau = 3.5/ln((v1-v3)/(v2-v3))
 echo "offset_tau_us = $&tau"
 
-* ---------------------------------------------------------------------------
-* Hold droop with EN low, then recovery through a 25 ns reset
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* idle current and saturated VY, code 0 overdriven by 0.3 V
+* ----------------------------------------------------------------------------
+alterparam code = 0
+reset
+alter @vips[pulse] = [ 0 0.15 20e-9 100e-12 100e-12 1 2 ]
+alter @vins[pulse] = [ 0 -0.15 20e-9 100e-12 100e-12 1 2 ]
+tran 0.1n 80n
+let vdm = v(vyp)-v(vyn)
+let idm = -1000*i(vdd)
+unlet idd_ma
+meas tran idd_ma avg idm from=5n to=18n
+unlet vy_sat_v
+meas tran vy_sat_v find vdm at=75n
+echo "idd_ma = $&idd_ma"
+echo "vy_sat_v = $&vy_sat_v"
+
+* ----------------------------------------------------------------------------
+* hold drift over 1 ms powered down, code 3 with 25 mV at DP - DN
+* ----------------------------------------------------------------------------
+* RST stays high for 25 ns after EN rises, as on the macro, and VY is read
+* 100 ns after EN, long before the loop moves the hold again.
+alterparam code = 3
+alterparam vid = 25m
+reset
 alter @vips[pulse] = [ 0 0 0 1e-9 1e-9 1 2 ]
 alter @vins[pulse] = [ 0 0 0 1e-9 1e-9 1 2 ]
-alter @ven[pulse] = [ $&vddc 0 1e-6 100e-12 100e-12 20e-6 1 ]
-alter @veno[pulse] = [ 0 $&vddc 1e-6 100e-12 100e-12 20e-6 1 ]
-alter @vrst[pulse] = [ 0 $&vddc 21e-6 100e-12 100e-12 25e-9 1 ]
-tran 1n 21.2u 0 20n
-let hm = 1000*(v(xdut.hold)-v(xdut.mid))
+alter @ven[pulse] = [ $&vddc 0 2e-6 100e-12 100e-12 1e-3 1 ]
+alter @vrst[pulse] = [ 0 $&vddc 2e-6 100e-12 100e-12 1.000025e-3 1 ]
+tran 10n 1.0022e-3 0 2e-6
 let vdm = 1000*(v(vyp)-v(vyn))
-let vcm = (v(vyp)+v(vyn))/2
-let idm = -1e6*i(vdda)
-unlet h1
-meas tran h1 find hm at=3u > /dev/null
-unlet h2
-meas tran h2 find hm at=20u > /dev/null
-unlet h0
-meas tran h0 find hm at=0.9u > /dev/null
-unlet ioff
-meas tran ioff avg idm from=5u to=20u > /dev/null
-unlet yd
-meas tran yd find vdm at=21.1u > /dev/null
-unlet yc
-meas tran yc find vcm at=21.1u > /dev/null
-let droop = abs(h2-h1)/17e-3
-let hstep = h2-h0
-let ycd = 1000*(yc-$vycm0s)
-echo "droop_mv_per_ms = $&droop"
-echo "hold_shift_en_mv = $&hstep"
-echo "idd_off_ua = $&ioff"
-echo "en_vy_offset_mv = $&yd"
-echo "en_vy_cm_shift_mv = $&ycd"
-
-* ---------------------------------------------------------------------------
-* Cold starts from a hold capacitor at 0 V and at VDD
-* ---------------------------------------------------------------------------
-alter @ven[pulse] = [ $&vddc $&vddc 0 100e-12 100e-12 1 2 ]
-alter @veno[pulse] = [ 0 0 0 100e-12 100e-12 1 2 ]
-alter @vrst[pulse] = [ 0 0 0 100e-12 100e-12 1 2 ]
-alter @vhfc[pulse] = [ $&vddc 0 10e-9 1e-9 1e-9 1 2 ]
-alter vhf dc = 0
-tran 10n 4m 0 200n
-let vdm = 1000*(v(vyp)-v(vyn))
-let late = vdm[length(vdm)-1]
-let bad = abs(vdm-late) gt 5
-let tb = time*bad
-let ts = 1e6*vecmax(tb)
-echo "cold_start0_us = $&ts"
-alter vhf dc = $&vddc
-tran 10n 4m 0 200n
-let vdm = 1000*(v(vyp)-v(vyn))
-let late = vdm[length(vdm)-1]
-let bad = abs(vdm-late) gt 5
-let tb = time*bad
-let ts = 1e6*vecmax(tb)
-echo "cold_start1_us = $&ts"
+unlet vy_before
+meas tran vy_before find vdm at=1.9e-6
+unlet vy_after
+meas tran vy_after find vdm at=1.0021e-3
+let drift = vy_after - vy_before
+echo "hold_drift_mv = $&drift"
 .endc
 .end
