@@ -28,7 +28,7 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending
+signoff: pending layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -37,6 +37,17 @@ signoff: pending
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout
+
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -n sg13g2 -zz -r layout/detector_core.py
 
 # ----------------------------------------------------------------------------
 # Records outside CI, kept whether they pass or fail
