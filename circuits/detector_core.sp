@@ -1,128 +1,187 @@
 * ----------------------------------------------------------------------------
-* detector_core.sp  dual squarer, shared load, RC and discharge
+* detector_core.sp  dual squarer, shared load, coupling and clamps
 * ----------------------------------------------------------------------------
-.subckt detector_core VXP VXN VXC VYP VYN DP DN GP GN VB2 S0P S0N S1P S1N
-+ RST EN VBN VBP VDD VSS
+
+.subckt detector_core VXP VXN VXC VYP VYN VYC OUT RST EN DP DN GP GN GR VB2
++ S0P S0N S1P S1N VBN VBP VDD VSS
 
 * ----------------------------------------------------------------------------
 * SQ1, squares VX
 * ----------------------------------------------------------------------------
 * signal pair on DN, reference pair on DP, so energy lifts DP - DN
-XM1   DN   VXP  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
-XM2   DN   VXN  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
-XM3   DP   VXC  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
-XM4   DP   VXC  S1   VSS  sg13_lv_nmos w=4u    l=0.3u ng=2
-* 100 uA, 25 uA a device
-XMT1  S1   VBN  VSS  VSS  sg13_lv_nmos w=10u   l=0.5u ng=10
+XQ1P   XN    VXP   S1    VSS  sg13_lv_nmos w=32u   l=0.13u ng=4   $ IC near 0.5, light on VX
+XQ1N   XN    VXN   S1    VSS  sg13_lv_nmos w=32u   l=0.13u ng=4   $ IC near 0.5, light on VX
+XQ1R1  XP    VXC   S1    VSS  sg13_lv_nmos w=32u   l=0.13u ng=4   $ matches the signal pair
+XQ1R2  XP    VXC   S1    VSS  sg13_lv_nmos w=32u   l=0.13u ng=4   $ matches the signal pair
+XQ1T   S1    VBN   VSS   VSS  sg13_lv_nmos w=28u   l=0.5u  ng=14  $ 28 units, 280 uA
+
+* cascodes, shared with SQ2
+* SQ1's short devices and SQ2 in weak inversion have early voltages near 1 V,
+* which left about 12 kohm a side, so the cascodes keep them from setting the
+* load and tau.
+XQ1CN  DN    VCAS  XN    VSS  sg13_lv_nmos w=96u   l=0.4u  ng=16  $ low VGS at 205 uA
+XQ1CP  DP    VCAS  XP    VSS  sg13_lv_nmos w=96u   l=0.4u  ng=16  $ low VGS at 205 uA
+
+* cascode gate rides on S1, so the pair keeps its drain margin as VXC moves
+XQ1D   VCAS  VCAS  S1    VSS  sg13_lv_nmos w=1u    l=2u    ng=1   $ high density, sets the pair VDS
+XQ1B   VCAS  VBP   VDD   VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1   $ half unit, 5 uA into S1
 
 * ----------------------------------------------------------------------------
-* SQ2, squares U = GP - GN, base and trim slices
+* SQ2, squares U = GP - GN
 * ----------------------------------------------------------------------------
-* base is ten slice units, slice 0 one unit, slice 1 two units
-XM5   DN   GP   S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
-XM6   DN   GN   S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
-XM7   DP   VB2  S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
-XM8   DP   VB2  S2   VSS  sg13_lv_nmos w=6u    l=1u   ng=2
-XM9   DN   S0P  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
-XM10  DN   S0N  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
-XM11  DP   VB2  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
-XM12  DP   VB2  S2   VSS  sg13_lv_nmos w=0.6u  l=1u   ng=1
-XM13  DN   S1P  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-XM14  DN   S1N  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-XM15  DP   VB2  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-XM16  DP   VB2  S2   VSS  sg13_lv_nmos w=1.2u  l=1u   ng=1
-* 60 uA over 31.2 um of slices
-XMT2  S2   VBN  VSS  VSS  sg13_lv_nmos w=6u    l=0.5u ng=6
+* base
+XQ2P   XN    GP    S2    VSS  sg13_lv_nmos w=24u   l=1u    ng=4   $ 24 um2, 1.1 mV sigma
+XQ2N   XN    GN    S2    VSS  sg13_lv_nmos w=24u   l=1u    ng=4   $ 24 um2, 1.1 mV sigma
+XQ2R1  XP    GR    S2    VSS  sg13_lv_nmos w=24u   l=1u    ng=4   $ matches the base
+XQ2R2  XP    GR    S2    VSS  sg13_lv_nmos w=24u   l=1u    ng=4   $ matches the base
+
+* slice 0, 0.12 of the base
+XQ2AP  XN    S0P   S2    VSS  sg13_lv_nmos w=2.88u l=1u    ng=1   $ x1.12 on k
+XQ2AN  XN    S0N   S2    VSS  sg13_lv_nmos w=2.88u l=1u    ng=1   $ x1.12 on k
+XQ2AR1 XP    GR    S2    VSS  sg13_lv_nmos w=2.88u l=1u    ng=1   $ matches slice 0
+XQ2AR2 XP    GR    S2    VSS  sg13_lv_nmos w=2.88u l=1u    ng=1   $ matches slice 0
+
+* slice 1, 0.25 of the base
+XQ2BP  XN    S1P   S2    VSS  sg13_lv_nmos w=6u    l=1u    ng=1   $ x1.25 on k
+XQ2BN  XN    S1N   S2    VSS  sg13_lv_nmos w=6u    l=1u    ng=1   $ x1.25 on k
+XQ2BR1 XP    GR    S2    VSS  sg13_lv_nmos w=6u    l=1u    ng=1   $ matches slice 1
+XQ2BR2 XP    GR    S2    VSS  sg13_lv_nmos w=6u    l=1u    ng=1   $ matches slice 1
+
+* ballast
+* Equal halves on VB2 take two thirds of the tail. They set k by a width ratio
+* and keep SQ2 near weak inversion, where k follows R*I/(n*UT)^2 and holds over
+* the corners, while the full tail still reaches the load at full scale.
+XQ2WP  XP    VB2   S2    VSS  sg13_lv_nmos w=132u  l=1u    ng=22  $ 5.5 base widths
+XQ2WN  XN    VB2   S2    VSS  sg13_lv_nmos w=132u  l=1u    ng=22  $ 5.5 base widths
+
+XQ2T   S2    VBN   VSS   VSS  sg13_lv_nmos w=13u   l=0.5u  ng=13  $ 13 units, 130 uA
 
 * ----------------------------------------------------------------------------
 * shared load and integrator
 * ----------------------------------------------------------------------------
-* fixed part 40 uA a side, CMFB part trims the rest
-XMP1  DP   VBP  VDD  VDD  sg13_lv_pmos w=8u    l=0.5u ng=4
-XMP2  DN   VBP  VDD  VDD  sg13_lv_pmos w=8u    l=0.5u ng=4
-XMP3  DP   VCMG VDD  VDD  sg13_lv_pmos w=12u   l=0.5u ng=6
-XMP4  DN   VCMG VDD  VDD  sg13_lv_pmos w=12u   l=0.5u ng=6
-* 9 kohm halves set the gain and sense the common mode
-XRH1  DP   DM   VSS  rppd w=0.5u l=17.3u b=0
-XRH2  DN   DM   VSS  rppd w=0.5u l=17.3u b=0
-* tau comes from 9 kohm and the node's own capacitance, mostly the
-* amplifier's input pair with its Miller share, about 0.45 pF a side
+XLFP   PCP   VBP   VDD   VDD  sg13_lv_pmos w=32u   l=0.5u  ng=8   $ fixed 140 uA
+XLFN   PCN   VBP   VDD   VDD  sg13_lv_pmos w=32u   l=0.5u  ng=8   $ fixed 140 uA
+XLCP   PCP   VCMG  VDD   VDD  sg13_lv_pmos w=24u   l=0.5u  ng=6   $ three CMFB diodes, 60 uA
+XLCN   PCN   VCMG  VDD   VDD  sg13_lv_pmos w=24u   l=0.5u  ng=6   $ three CMFB diodes, 60 uA
+
+* cascodes
+* R_half times the side current is about 1 V, so the load needs an early
+* voltage far above that. Plain 1 um devices halved the gain and tau.
+XLKP   DP    VPC   PCP   VDD  sg13_lv_pmos w=128u  l=0.4u  ng=32  $ low VSG at 200 uA
+XLKN   DN    VPC   PCN   VDD  sg13_lv_pmos w=128u  l=0.4u  ng=32  $ low VSG at 200 uA
+XLKD   VPC   VPC   VDD   VDD  sg13_lv_pmos w=0.7u  l=0.5u  ng=1   $ high density, sets the source VSD
+XLKB   VPC   VBN   VSS   VSS  sg13_lv_nmos w=1u    l=0.5u  ng=1   $ one unit, 10 uA
+
+XRHP   DP    DM    VSS   rppd w=1u    l=18u   b=0                  $ R_half, sets g, k and tau
+XRHN   DN    DM    VSS   rppd w=1u    l=18u   b=0                  $ R_half, sets g, k and tau
+
+XCIP   DP    VSS   cap_cmim w=23u l=23u                            $ 0.79 pF, tau 4.9 ns with R_half
+XCIN   DN    VSS   cap_cmim w=23u l=23u                            $ 0.79 pF, tau 4.9 ns with R_half
 
 * ----------------------------------------------------------------------------
 * common-mode feedback, DM to 0.68 VDD
 * ----------------------------------------------------------------------------
-XMC1  NA   DM   SC   VSS  sg13_lv_nmos w=2u    l=0.5u ng=1
-XMC2  VCMG VREF SC   VSS  sg13_lv_nmos w=2u    l=0.5u ng=1
-XMC3  VCMG VCMG VDD  VDD  sg13_lv_pmos w=2u    l=0.5u ng=1
-XMC4  NA   NA   VDD  VDD  sg13_lv_pmos w=2u    l=0.5u ng=1
-XMCT  SC   VBN  VSS  VSS  sg13_lv_nmos w=2u    l=0.5u ng=2
-XRR1  VDD  VREF VSS  rppd w=0.5u l=77u b=0
-XRR2  VREF RB   VSS  rppd w=0.5u l=163u b=0
-XMRS  RB   EN   VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
-XCR   VREF VSS  cap_cmim w=8u l=8u
+XMC1   NA    DM    SC    VSS  sg13_lv_nmos w=8u    l=0.5u  ng=2   $ 20 uA a side
+XMC2   VCMG  VREF  SC    VSS  sg13_lv_nmos w=8u    l=0.5u  ng=2   $ 20 uA a side
+XMC3   VCMG  VCMG  VDD   VDD  sg13_lv_pmos w=8u    l=0.5u  ng=2   $ low impedance, second pole high
+XMC4   NA    NA    VDD   VDD  sg13_lv_pmos w=8u    l=0.5u  ng=2   $ balances XMC3
+XMCT   SC    VBN   VSS   VSS  sg13_lv_nmos w=4u    l=0.5u  ng=2   $ four units, 40 uA
+XMCU   VCMG  EN    VDD   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ holds the load off when disabled
+
+XRR1   VDD   VREF  VSS  rppd w=0.5u l=77u  b=0                      $ 0.32 of the divider
+XRR2   VREF  RB    VSS  rppd w=0.5u l=163u b=0                      $ 0.68 of the divider
+XMRS   RB    EN    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1   $ divider off when disabled
+XCR    VREF  VSS   cap_cmim w=8u  l=8u                              $ quiet reference
 
 * ----------------------------------------------------------------------------
 * SQ2 gate bias replica and discharge window
 * ----------------------------------------------------------------------------
-* SQ2 devices at their own density on 0.2 V of rppd copy the tail headroom.
-* The 40 uA recharges the coupling capacitors quickly when RST ties them to
-* VB2 after a power-down, to avoid an SQ2 offset at reset release.
-XMB1  VHI  VBP  VDD  VDD  sg13_lv_pmos w=8u    l=0.5u ng=4
-XRB3  VHI  VB2  VSS  rppd w=0.5u l=9.5u b=0
-XMB2  VB2  VB2  RB2  VSS  sg13_lv_nmos w=20u   l=1u   ng=4
-XRB0  RB2  VSS  VSS  rppd w=0.5u l=9.5u b=0
-XCB   VB2  VSS  cap_cmim w=12u l=12u
-* same device with its source grounded sits 0.2 V below VB2
-XMB3  VLO  VBP  VDD  VDD  sg13_lv_pmos w=2u    l=0.5u ng=1
-XMB4  VLO  VLO  VSS  VSS  sg13_lv_nmos w=5u    l=1u   ng=1
-XCH   VHI  VSS  cap_cmim w=6u l=6u
-XCL   VLO  VSS  cap_cmim w=6u l=6u
+* The replica device runs at SQ2's idle density, and XRB0 copies the tail
+* headroom. Its 40 uA recharges the coupling capacitors through the clamps.
+XMB1   VHI   VBP   VDD   VDD  sg13_lv_pmos w=8u    l=0.5u  ng=4   $ four units, 40 uA
+XRB3   VHI   VB2   VSS  rppd w=0.5u l=9.5u b=0                      $ window top 0.2 V above VB2
+XMB2   VB2   VB2   RB2   VSS  sg13_lv_nmos w=121u  l=1u    ng=22  $ SQ2 density at 40 uA
+XRB0   RB2   VSS   VSS  rppd w=0.5u l=14u  b=0                      $ 0.3 V tail headroom
+XCB    VB2   VSS   cap_cmim w=12u l=12u                             $ holds VB2 under clamp steps
+
+* same density with the source grounded sits 0.2 V below VB2
+XMB3   VLO   VBP   VDD   VDD  sg13_lv_pmos w=2u    l=0.5u  ng=1   $ one unit, 10 uA
+XMB4   VLO   VLO   VSS   VSS  sg13_lv_nmos w=30u   l=1u    ng=6   $ SQ2 density at 10 uA
+XCH    VHI   VSS   cap_cmim w=6u  l=6u                              $ quiet window edge
+XCL    VLO   VSS   cap_cmim w=6u  l=6u                              $ quiet window edge
 
 * ----------------------------------------------------------------------------
-* coupling RC, tau_c = 0.29p x 61k = 18 ns
+* coupling, tau_c = 66k x 1.5p = 100 ns
 * ----------------------------------------------------------------------------
-XCC1  VYP  GP   cap_cmim w=14u l=14u
-XCC2  VYN  GN   cap_cmim w=14u l=14u
-XRB1  GP   VB2  VSS  rppd w=0.5u l=117u b=0
-XRB2  GN   VB2  VSS  rppd w=0.5u l=117u b=0
+XCCP   VYP   GP    cap_cmim w=31.6u l=31.6u                         $ ten times the gate load
+XCCN   VYN   GN    cap_cmim w=31.6u l=31.6u                         $ ten times the gate load
+XRBP   GP    VB2   VSS  rppd w=0.5u l=128u b=0                      $ 66k, so it loads VY four times less than the amplifier's output
+XRBN   GN    VB2   VSS  rppd w=0.5u l=128u b=0                      $ 66k, so it loads VY four times less than the amplifier's output
+
+* GR carries three base loads, so it takes three matched units
+XCCR1  VYC   GR    cap_cmim w=31.6u l=31.6u                         $ matched unit
+XCCR2  VYC   GR    cap_cmim w=31.6u l=31.6u                         $ matched unit
+XCCR3  VYC   GR    cap_cmim w=31.6u l=31.6u                         $ matched unit
+XRBR1  GR    VB2   VSS  rppd w=0.5u l=128u b=0                      $ matched unit
+XRBR2  GR    VB2   VSS  rppd w=0.5u l=128u b=0                      $ matched unit
+XRBR3  GR    VB2   VSS  rppd w=0.5u l=128u b=0                      $ matched unit
 
 * ----------------------------------------------------------------------------
 * discharge network
 * ----------------------------------------------------------------------------
 * Each coupling node has a 5 uA sink steered in above VHI and a 5 uA source
 * steered in below VLO. Inside the window both tails run to the rails, so no
-* standing current reaches the bias resistors to offset SQ2.
-XMK1  GP   GP   SKP  VSS  sg13_lv_nmos w=2u    l=0.5u ng=1
-XMK2  VDD  VHI  SKP  VSS  sg13_lv_nmos w=2u    l=0.5u ng=1
-XMK3  SKP  VBN  VSS  VSS  sg13_lv_nmos w=1u    l=1u   ng=1
-XMK4  GN   GN   SKN  VSS  sg13_lv_nmos w=2u    l=0.5u ng=1
-XMK5  VDD  VHI  SKN  VSS  sg13_lv_nmos w=2u    l=0.5u ng=1
-XMK6  SKN  VBN  VSS  VSS  sg13_lv_nmos w=1u    l=1u   ng=1
-XMQ1  GP   GP   SQP  VDD  sg13_lv_pmos w=4u    l=0.5u ng=1
-XMQ2  VSS  VLO  SQP  VDD  sg13_lv_pmos w=4u    l=0.5u ng=1
-XMQ3  SQP  VBP  VDD  VDD  sg13_lv_pmos w=2u    l=1u   ng=1
-XMQ4  GN   GN   SQN  VDD  sg13_lv_pmos w=4u    l=0.5u ng=1
-XMQ5  VSS  VLO  SQN  VDD  sg13_lv_pmos w=4u    l=0.5u ng=1
-XMQ6  SQN  VBP  VDD  VDD  sg13_lv_pmos w=2u    l=1u   ng=1
+* standing current reaches the bias resistors.
+XKP1   GP    GP    KSP   VSS  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ sink steering
+XKP2   VDD   VHI   KSP   VSS  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ sink steering
+XKP3   KSP   VBN   VSS   VSS  sg13_lv_nmos w=1u    l=1u    ng=1   $ 5 uA limit
+XKN1   GN    GN    KSN   VSS  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ sink steering
+XKN2   VDD   VHI   KSN   VSS  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ sink steering
+XKN3   KSN   VBN   VSS   VSS  sg13_lv_nmos w=1u    l=1u    ng=1   $ 5 uA limit
+XKR1   GR    GR    KSR   VSS  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ sink steering
+XKR2   VDD   VHI   KSR   VSS  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ sink steering
+XKR3   KSR   VBN   VSS   VSS  sg13_lv_nmos w=1u    l=1u    ng=1   $ 5 uA limit
+
+XJP1   GP    GP    JSP   VDD  sg13_lv_pmos w=4u    l=0.5u  ng=1   $ source steering
+XJP2   VSS   VLO   JSP   VDD  sg13_lv_pmos w=4u    l=0.5u  ng=1   $ source steering
+XJP3   JSP   VBP   VDD   VDD  sg13_lv_pmos w=2u    l=1u    ng=1   $ 5 uA limit
+XJN1   GN    GN    JSN   VDD  sg13_lv_pmos w=4u    l=0.5u  ng=1   $ source steering
+XJN2   VSS   VLO   JSN   VDD  sg13_lv_pmos w=4u    l=0.5u  ng=1   $ source steering
+XJN3   JSN   VBP   VDD   VDD  sg13_lv_pmos w=2u    l=1u    ng=1   $ 5 uA limit
+XJR1   GR    GR    JSR   VDD  sg13_lv_pmos w=4u    l=0.5u  ng=1   $ source steering
+XJR2   VSS   VLO   JSR   VDD  sg13_lv_pmos w=4u    l=0.5u  ng=1   $ source steering
+XJR3   JSR   VBP   VDD   VDD  sg13_lv_pmos w=2u    l=1u    ng=1   $ 5 uA limit
 
 * ----------------------------------------------------------------------------
-* reset switches
+* clamps, RST or OUT ties SQ2's gates to VB2
 * ----------------------------------------------------------------------------
-XMI1  RSTB RST  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMI2  RSTB RST  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMS1  DP   RST  DN   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
-XMS2  DP   RSTB DN   VDD  sg13_lv_pmos w=4u    l=0.13u ng=2
-XMS3  GP   RST  VB2  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
-XMS4  GP   RSTB VB2  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
-XMS5  GN   RST  VB2  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
-XMS6  GN   RSTB VB2  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
+XNR1   CLB   RST   VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ NOR
+XNR2   CLB   OUT   VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ NOR
+XNR3   NRM   RST   VDD   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1   $ NOR, series pair
+XNR4   CLB   OUT   NRM   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1   $ NOR, series pair
+XNI1   CL    CLB   VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1   $ clamp drive
+XNI2   CL    CLB   VDD   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1   $ clamp drive
+
+XSPN   GP    CL    VB2   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1   $ low resistance against 1.5 pF
+XSPP   GP    CLB   VB2   VDD  sg13_lv_pmos w=8u    l=0.13u ng=2   $ full range with XSPN
+XSNN   GN    CL    VB2   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1   $ matches GP
+XSNP   GN    CLB   VB2   VDD  sg13_lv_pmos w=8u    l=0.13u ng=2   $ matches GP
+XSRN   GR    CL    VB2   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1   $ matches GP
+XSRP   GR    CLB   VB2   VDD  sg13_lv_pmos w=8u    l=0.13u ng=2   $ matches GP
 
 * ----------------------------------------------------------------------------
 * wire loads
 * ----------------------------------------------------------------------------
-XCW1  DP   VSS  cparasitic c=10f
-XCW2  DN   VSS  cparasitic c=10f
-XCW3  GP   VSS  cparasitic c=5f
-XCW4  GN   VSS  cparasitic c=5f
-XCW5  VB2  VSS  cparasitic c=10f
+XCWDP  DP    VSS   cparasitic c=10f
+XCWDN  DN    VSS   cparasitic c=10f
+XCWGP  GP    VSS   cparasitic c=5f
+XCWGN  GN    VSS   cparasitic c=5f
+XCWGR  GR    VSS   cparasitic c=10f
+XCWB2  VB2   VSS   cparasitic c=10f
+XCWS1  S1    VSS   cparasitic c=5f
+XCWS2  S2    VSS   cparasitic c=5f
+XCWCM  VCMG  VSS   cparasitic c=5f
+XCWDM  DM    VSS   cparasitic c=3f
+XCWPC  VPC   VSS   cparasitic c=5f
+
 .ends detector_core

@@ -29,11 +29,13 @@ def run(setup, name, body, control):
     return values
 
 
-def core_body(vdd, lsb, msb):
+def core_body(vdd, lsb, msb, forced_gates=True):
     """The macro's blocks with VX and SQ2's four gates forced and OUT held low.
 
     The core and the amplifier see OUT low, as they do before a detection, so
-    a large forced U cannot clamp the gates that the sources drive.
+    a large forced U cannot clamp the gates that the sources drive. Without
+    forced gates, SQ2's gates sit on their own bias resistors, so the coupling
+    capacitors load VY as they do in the macro.
     """
     bits = {3: msb >> 1 & 1, 2: msb & 1, 1: lsb >> 1 & 1, 0: lsb & 1}
     lines = [
@@ -45,9 +47,6 @@ def core_body(vdd, lsb, msb):
         "BXP VXP 0 V = v(VXC) + 0.5*v(VXD)",
         "BXN VXN 0 V = v(VXC) - 0.5*v(VXD)",
         "VU VU 0 0",
-        "BGP GP 0 V = v(VB2) + 0.5*v(VU)",
-        "BGN GN 0 V = v(VB2) - 0.5*v(VU)",
-        "BGR GR 0 V = v(VB2)",
         "XCORE VXP VXN VXC VYP VYN VYC OUTL RST EN DP DN GP GN GR VB2 S0P S0N S1P S1N VBN VBP VDD 0"
         " detector_core",
         "XAMP DP DN VYP VYN VYC OUTL EN RST D1P D1N D2P D2N D3P D3N VBN VBP VDD 0 amplifier",
@@ -61,6 +60,12 @@ def core_body(vdd, lsb, msb):
         "IDN DN 0 DC 0 AC 0.5u",
     ]
     lines += [f"VT{bit} TRIM{bit} 0 {level * vdd}" for bit, level in bits.items()]
+    if forced_gates:
+        lines += [
+            "BGP GP 0 V = v(VB2) + 0.5*v(VU)",
+            "BGN GN 0 V = v(VB2) - 0.5*v(VU)",
+            "BGR GR 0 V = v(VB2)",
+        ]
     return lines
 
 
@@ -104,7 +109,7 @@ def amplifier_gain(setup, msb):
         "echo lg_b {$&b}",
         "echo lg_tau {$&tau}",
     ]
-    return run(setup, f"amplifier_{msb}", core_body(setup.vdd, 0, msb), control)
+    return run(setup, f"amplifier_{msb}", core_body(setup.vdd, 0, msb, forced_gates=False), control)
 
 
 def coupling_and_input(setup):
