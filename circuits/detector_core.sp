@@ -169,19 +169,4 @@ XSNP   GN    CLB   VB2   VDD  sg13_lv_pmos w=8u    l=0.13u ng=2   $ matches GP
 XSRN   GR    CL    VB2   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1   $ matches GP
 XSRP   GR    CLB   VB2   VDD  sg13_lv_pmos w=8u    l=0.13u ng=2   $ matches GP
 
-* ----------------------------------------------------------------------------
-* wire loads
-* ----------------------------------------------------------------------------
-XCWDP  DP    VSS   cparasitic c=10f
-XCWDN  DN    VSS   cparasitic c=10f
-XCWGP  GP    VSS   cparasitic c=5f
-XCWGN  GN    VSS   cparasitic c=5f
-XCWGR  GR    VSS   cparasitic c=10f
-XCWB2  VB2   VSS   cparasitic c=10f
-XCWS1  S1    VSS   cparasitic c=5f
-XCWS2  S2    VSS   cparasitic c=5f
-XCWCM  VCMG  VSS   cparasitic c=5f
-XCWDM  DM    VSS   cparasitic c=3f
-XCWPC  VPC   VSS   cparasitic c=5f
-
 .ends detector_core

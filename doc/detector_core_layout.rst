@@ -15,58 +15,76 @@ Detector core layout
 The core is drawn by layout/detector_core.py through klayout.db with the
 kit's PCells (SG13_dev nmos, pmos, rppd, cmim, ptap1 and ntap1). ``make
 layout`` writes build/layout/detector_core.gds, which is never committed. The
-cell measures 73.2 um by 172.1 um (12,440 um², the figure
-detector_core.area_um2).
+cell measures 166.4 um by 280.9 um (46,386 um², the figure
+detector_core.area_um2). Its width is set by the five coupling capacitors of
+31.6 um side in one row.
 
-The script holds two tables. The device table repeats the schematic's
-devices with their nets and sizes. The row table gives each row an order
-string, in which every letter is one unit of a device. A device named n times
-is split into n equal units: fingers for MOS, series segments for rppd. A
-capacitor is always drawn whole. The letter x is a dummy of one finger of the
-next unit, with every terminal on the row's rail, t is a substrate or well
-tap, and a space leaves a gap. Unit positions are computed from the PCells'
-bounding boxes, so a new netlist needs only new tables.
+The script holds two tables. The device table repeats the schematic's 95
+devices with their nets and sizes, under the schematic's names without the
+leading X. The row table gives each row an order string, in which every
+letter is one unit of a device. A device named n times is split into n equal
+units: fingers for MOS, series segments for rppd. A capacitor is always drawn
+whole. The letter x is a dummy of one finger of the next unit, with every
+terminal on the row's rail, t is a substrate or well tap, and a space leaves a
+gap. A row marked as flipped is mirrored top to bottom, so its gates and
+capacitor bottom plates face up. Unit positions are computed from the PCells'
+bounding boxes, so a change of size needs only a table edit.
 
 The rows are listed below from the bottom of the cell.
 
-+----------+-----------------------------------+-----------------------------------------+
-| Row      | Order                             | Devices                                 |
-+==========+===================================+=========================================+
-| caps     | ``AB CD EF``                      | CC1, CC2 side by side; CB, CR, CH, CL   |
-+----------+-----------------------------------+-----------------------------------------+
-| divider  | ``AAAA BBBBBBBBB``                | RR1 in 4 segments, RR2 in 9             |
-+----------+-----------------------------------+-----------------------------------------+
-| nswitch  | ``t AB t CD t EF t GHIJ t``       | MB2, MB4, discharge NMOS, reset NMOS    |
-+----------+-----------------------------------+-----------------------------------------+
-| coupling | ``ABBAABBAABBA CDDC EF``          | RB1/RB2 in 6 segments each, RH1/RH2 in  |
-|          |                                   | 2 each, RB3, RB0                        |
-+----------+-----------------------------------+-----------------------------------------+
-| squarers | ``t xEFGH ABCD IKLJ MOPN DCBA     | SQ2 base pairs outside, SQ1 inside, SQ2 |
-|          | HGFEx t``                         | slices in the middle                    |
-+----------+-----------------------------------+-----------------------------------------+
-| tails    | ``t xABCBAx t xDEx t FGH t``      | MT1, MT2, MCT; CMFB pair MC1, MC2;      |
-|          |                                   | MK3, MK6, MRS                           |
-+----------+-----------------------------------+-----------------------------------------+
-| load     | ``t xACBDDBCAx t xEFx t``         | load pair MP1, MP2 and CMFB loads MP3,  |
-|          |                                   | MP4 as one quad; MC3, MC4               |
-+----------+-----------------------------------+-----------------------------------------+
-| pswitch  | ``t AB t CD t EF t GH t IJKL t``  | MB1, MB3, discharge PMOS, reset PMOS    |
-+----------+-----------------------------------+-----------------------------------------+
++------------+-----------------------------------+-----------------------------------------+
+| Row        | Order                             | Devices                                 |
++============+===================================+=========================================+
+| coupling   | ``CADBE``, flipped                | CCP, CCN between the three CCR units    |
++------------+-----------------------------------+-----------------------------------------+
+| bias       | ``F JJJJJJJJJJ``, ``ABCDEEDCBA``  | RBP, RBN and RBR1 to RBR3 in 8 segments |
+|            | four times, ``KKKKLM GHI``        | each; RR2 in 10, RR1 in 4; RB3, RB0;    |
+|            |                                   | CB, CR, CH, CL                          |
++------------+-----------------------------------+-----------------------------------------+
+| nswitch    | ``t MN t CBAJ t DEKF t LGHI t     | discharge sinks, NMOS clamps, NOR and   |
+|            | OPQ t``                           | driver NMOS, MRS, LKB                   |
++------------+-----------------------------------+-----------------------------------------+
+| tails      | ``t xABAx t xCx t xDx t E t``     | Q1T around Q2T; MB2, MB4, Q1D           |
++------------+-----------------------------------+-----------------------------------------+
+| squarers   | ``t xEF t ACBD t KMGI OQPR t RPQO | SQ2 ballast outside, SQ2 base pairs,    |
+|            | JHNL t DBCA t FEx t``             | SQ2 slices, SQ1 in the middle           |
++------------+-----------------------------------+-----------------------------------------+
+| ncascode   | ``t xABBAABBAx t``, flipped       | Q1CN, Q1CP                              |
++------------+-----------------------------------+-----------------------------------------+
+| integrator | ``A CDDC B``                      | CIP, CIN around RHP, RHN in 2 segments  |
+|            |                                   | each                                    |
++------------+-----------------------------------+-----------------------------------------+
+| cmfb       | ``t xABBAx t xCx t``              | MC1, MC2; MCT                           |
++------------+-----------------------------------+-----------------------------------------+
+| pcascode   | ``t xABBA t ABBAx t C t``         | LKP, LKN; LKD                           |
++------------+-----------------------------------+-----------------------------------------+
+| load       | ``t xACBDDBCAx t xEFFEx t G t``,  | LFP, LFN and LCP, LCN as one quad; MC3, |
+|            | flipped                           | MC4; MCU                                |
++------------+-----------------------------------+-----------------------------------------+
+| pswitch    | ``t PQ t MN t CBAJ t DEKF t LGHI  | discharge sources, PMOS clamps, NOR and |
+|            | t O t R t``                       | driver PMOS, MB1, MB3, Q1B              |
++------------+-----------------------------------+-----------------------------------------+
 
-SQ1 and SQ2 share one row with a common centroid: SQ1's four devices are split
-in two units each and mirrored about the row's centre, and SQ2's base pairs
-are mirrored around them. The load quad is ordered so that the load pair and
-the CMFB loads each sit mirrored about the same centre. RB1 and RB2 alternate
-in ABBA blocks, and RH1 and RH2 form one ABBA block. The two PMOS rows share
-one NWell.
+SQ1 and SQ2 share one row with a common centroid. Every split device of SQ1
+(two units of two fingers), SQ2's base (two units of two fingers) and SQ2's
+ballast (two units of eleven fingers) is mirrored onto itself about the row's
+centre. The slices have one finger each, so each signal device faces its
+partner (S0P against S0N, S1P against S1N) and each reference device faces the
+other reference. The cascode pairs are interleaved ABBA, and the load quad is
+ordered so that the load pair and the CMFB-controlled pair each sit mirrored
+about the same centre. CCP and CCN stand on either side of CCR2, with CCR1 and
+CCR3 at the row's ends. The five coupling resistors are interleaved in blocks
+of ABCDEEDCBA, so each one has two segments in every block, and RHP and RHN
+form one ABBA block between the integrating capacitors. The three PMOS rows
+share one NWell.
 
 2. Routing
 ==========
 
 Every row has one routing channel below it and one above it. Each MOS unit
 gets a poly bar under its fingers with one gate contact, and a Metal1 pad at
-the top of every source and drain stripe. Gates are routed down and sources
-and drains up, each pin by a straight Metal2 stub to a Metal3 lane of its net
+the end of every source and drain stripe. Gates are routed away from the
+stripes' ends, each pin by a straight Metal2 stub to a Metal3 lane of its net
 in that channel. rppd segments take their bottom end down and their top end
 up. Capacitor plates are brought out on Metal5 (bottom plate) and through a
 TopMetal1 tab and TopVia1 onto a Metal5 island (top plate), then by Metal4
@@ -80,6 +98,12 @@ resistor alternate between the top and bottom ends, so each stays in one
 channel and needs no spine. Every port is labelled on Metal3 at its spine,
 with the schematic's name.
 
+The matched pairs DP and DN, GP and GN, and VYP and VYN are routed
+symmetrically. Their spines stand on columns mirrored about the cell's centre,
+and every other spine keeps six columns (3.6 um) from them. In each channel
+the pair takes the two lanes nearest the row, side by side and in alternating
+order from channel to channel, with one empty lane beyond them.
+
 3. Sign-off
 ===========
 
@@ -89,41 +113,44 @@ extracted core. Its bench, core_stability, runs the double-injection
 measurement of the macro's stability bench at the cut VCMG gates. The
 extracted core is placed among the schematics of the macro's other blocks, so
 it is loaded by the amplifier's input and biased by the bias block and the
-input pair.
+input pair. The schematic carries no estimated wire loads, because the drawn
+core takes its wiring from extraction.
 
 The results of ``signoff run signoff/detector_core.toml`` are given in the
-table below.
+table below. The whole run takes 34 s of wall time and 91 s of CPU time.
 
 +---------------------+--------------------------------------------------------+
 | Check               | Result                                                 |
 +=====================+========================================================+
 | drc                 | no violation                                           |
 +---------------------+--------------------------------------------------------+
-| lvs                 | fails only because the schematic still holds its five  |
-|                     | estimated wire loads (XCW1 to XCW5); the layout        |
-|                     | matches the schematic without them                     |
+| lvs                 | 95 devices and 23 ports match                          |
 +---------------------+--------------------------------------------------------+
-| pex                 | 506 fF of wiring                                       |
+| pex                 | 1,402 fF of wiring                                     |
 +---------------------+--------------------------------------------------------+
-| core_cmfb_stability | 48.57 deg at tt, 45.48 deg at ss_cold, 63.44 deg at    |
+| core_cmfb_stability | 72.14 deg at tt, 71.79 deg at ss_cold, 84.42 deg at    |
 |                     | ff_hot (extracted)                                     |
 +---------------------+--------------------------------------------------------+
-| cap_top_via_missing | caught by lvs once the wire loads are dropped          |
+| cap_top_via_missing | caught by lvs                                          |
 +---------------------+--------------------------------------------------------+
 
-The same bench on the schematic gives 50.82, 47.73 and 65.29 deg. The drawn
-wiring adds 14 fF at VCMG, 7 fF at DM and 6 fF at NA, and costs about 2 deg at
-every corner. The margin is set by the circuit, since the schematic's own
-margin at ss_cold is 47.7 deg against the architecture's budget of 60 deg.
+The same bench on the schematic gives 73.31, 72.48 and 86.05 deg. The drawn
+wiring adds 28 fF at VCMG, 14 fF at DM and 14 fF at NA, and costs between 0.7
+and 1.6 deg. The cascoded load leaves the CMFB loop with margin above the
+architecture's budget of 60 deg at every corner.
 
-Extracted wiring on the matched nets is listed below.
+Extracted wiring on the matched nets is listed below. It is wiring alone,
+without the devices' own capacitance. Each difference within a pair is about
+0.2% of the capacitor on its node (0.79 pF at DP and DN, 1.5 pF at GP and GN).
 
 +------------+-----------+-----------+----------------------+
 | Pair       | Positive  | Negative  | Between the pair     |
 +============+===========+===========+======================+
-| DP, DN     | 50.8 fF   | 51.0 fF   | 16.4 fF              |
+| DP, DN     | 55.6 fF   | 53.9 fF   | 6.8 fF               |
 +------------+-----------+-----------+----------------------+
-| GP, GN     | 58.9 fF   | 54.6 fF   | 9.3 fF               |
+| GP, GN     | 61.2 fF   | 64.1 fF   | 6.5 fF               |
++------------+-----------+-----------+----------------------+
+| VYP, VYN   | 10.8 fF   | 10.9 fF   | 0 fF                 |
 +------------+-----------+-----------+----------------------+
 
 4. Failure notes
@@ -144,11 +171,27 @@ Spines of ports met in one channel only were 0.29 um long and broke M4.d
 
 4.3 CMFB margin lost to spines at the cell's edge
 -------------------------------------------------
-With every spine in a block at the right edge, each lane ran to the edge.
-VCMG carried 52 fF, DP and DN about 112 fF each with 51 fF between them, and
-the extracted core gave 44.2 deg at tt against 50.8 deg on the schematic. The
-spines now stand at the mean x of their pins, the rows were reordered so that
-the CMFB devices and their resistor halves sit in adjacent rows, and the lane
-pitch was raised to 0.8 um. Side by side over the cell's height, neighbouring
-spines still coupled 21 fF between GN and VDD and between GN and VLO, so
-overlapping spines keep an empty column between them.
+In the earlier core, with every spine in a block at the right edge, each lane
+ran to the edge. VCMG carried 52 fF, DP and DN about 112 fF each with 51 fF
+between them, and the extracted core lost 6.6 deg of CMFB margin at tt. The
+spines now stand at the mean x of their pins, the CMFB devices sit in rows
+next to the load, and the lane pitch is 0.8 um. Overlapping spines keep an
+empty column between them, because side by side over the cell's height they
+coupled 21 fF.
+
+4.4 Latch-up tap spacing in long rows
+-------------------------------------
+The first drawing of this core failed LU.a twice and LU.b 16 times, because
+the PMOS cascode row ran about 55 um and the squarer row's middle about
+80 um between taps, against 20 um from any diffusion to its tie. Taps are now written into
+the order strings at positions mirrored about each row's centre, no more than
+about 35 um apart, so the common centroid is kept.
+
+4.5 Lone neighbours of matched spines
+-------------------------------------
+With one empty column around every spine, the long spines of CL and VCAS ran
+beside GN, and those of CLB and VHI beside DN, while the mirrored columns of GP
+and DP had short spines as neighbours. Extraction gave DP 60.3 fF against DN
+69.9 fF, and GP 69.0 fF against GN 75.5 fF. Other spines now keep six columns
+from a matched spine, and the pairs take the lanes nearest the row, which
+brought the pairs to the figures of section 3.

@@ -10,80 +10,120 @@ OUTPUT = os.environ.get("DETECTOR_CORE_GDS", "build/layout/detector_core.gds")
 PICTURE = os.environ.get("DETECTOR_CORE_PNG", "")
 TECHNOLOGY = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech")
 
-PORTS = ("VXP VXN VXC VYP VYN DP DN GP GN VB2 S0P S0N S1P S1N "
-         "RST EN VBN VBP VDD VSS").split()
+PORTS = ("VXP VXN VXC VYP VYN VYC OUT RST EN DP DN GP GN GR VB2 "
+         "S0P S0N S1P S1N VBN VBP VDD VSS").split()
+
+# spines of these pairs stand on mirrored columns
+MIRRORED = [("DP", "DN"), ("GP", "GN"), ("VYP", "VYN")]
 
 # ----------------------------------------------------------------------------
 # Devices, as in the core's schematic
 # ----------------------------------------------------------------------------
-# MOS: drain gate source bulk; rppd: two ends; cmim: top plate, bottom plate
+# Names drop the schematic's X. MOS: drain gate source bulk; rppd: two ends;
+# cmim: top plate, bottom plate.
 DEVICES = """
-M1    nmos  DN   VXP  S1   VSS   4u    0.3u   2
-M2    nmos  DN   VXN  S1   VSS   4u    0.3u   2
-M3    nmos  DP   VXC  S1   VSS   4u    0.3u   2
-M4    nmos  DP   VXC  S1   VSS   4u    0.3u   2
-MT1   nmos  S1   VBN  VSS  VSS   10u   0.5u   10
-M5    nmos  DN   GP   S2   VSS   6u    1u     2
-M6    nmos  DN   GN   S2   VSS   6u    1u     2
-M7    nmos  DP   VB2  S2   VSS   6u    1u     2
-M8    nmos  DP   VB2  S2   VSS   6u    1u     2
-M9    nmos  DN   S0P  S2   VSS   0.6u  1u     1
-M10   nmos  DN   S0N  S2   VSS   0.6u  1u     1
-M11   nmos  DP   VB2  S2   VSS   0.6u  1u     1
-M12   nmos  DP   VB2  S2   VSS   0.6u  1u     1
-M13   nmos  DN   S1P  S2   VSS   1.2u  1u     1
-M14   nmos  DN   S1N  S2   VSS   1.2u  1u     1
-M15   nmos  DP   VB2  S2   VSS   1.2u  1u     1
-M16   nmos  DP   VB2  S2   VSS   1.2u  1u     1
-MT2   nmos  S2   VBN  VSS  VSS   6u    0.5u   6
-MP1   pmos  DP   VBP  VDD  VDD   8u    0.5u   4
-MP2   pmos  DN   VBP  VDD  VDD   8u    0.5u   4
-MP3   pmos  DP   VCMG VDD  VDD   12u   0.5u   6
-MP4   pmos  DN   VCMG VDD  VDD   12u   0.5u   6
-RH1   rppd  DP   DM              0.5u  17.3u
-RH2   rppd  DN   DM              0.5u  17.3u
-MC1   nmos  NA   DM   SC   VSS   2u    0.5u   1
-MC2   nmos  VCMG VREF SC   VSS   2u    0.5u   1
-MC3   pmos  VCMG VCMG VDD  VDD   2u    0.5u   1
-MC4   pmos  NA   NA   VDD  VDD   2u    0.5u   1
-MCT   nmos  SC   VBN  VSS  VSS   2u    0.5u   2
-RR1   rppd  VDD  VREF            0.5u  77u
-RR2   rppd  VREF RB              0.5u  163u
-MRS   nmos  RB   EN   VSS  VSS   1u    0.13u  1
-CR    cmim  VREF VSS             8u    8u
-MB1   pmos  VHI  VBP  VDD  VDD   8u    0.5u   4
-RB3   rppd  VHI  VB2             0.5u  9.5u
-MB2   nmos  VB2  VB2  RB2  VSS   20u   1u     4
-RB0   rppd  RB2  VSS             0.5u  9.5u
-CB    cmim  VB2  VSS             12u   12u
-MB3   pmos  VLO  VBP  VDD  VDD   2u    0.5u   1
-MB4   nmos  VLO  VLO  VSS  VSS   5u    1u     1
-CH    cmim  VHI  VSS             6u    6u
-CL    cmim  VLO  VSS             6u    6u
-CC1   cmim  VYP  GP              14u   14u
-CC2   cmim  VYN  GN              14u   14u
-RB1   rppd  GP   VB2             0.5u  117u
-RB2   rppd  GN   VB2             0.5u  117u
-MK1   nmos  GP   GP   SKP  VSS   2u    0.5u   1
-MK2   nmos  VDD  VHI  SKP  VSS   2u    0.5u   1
-MK3   nmos  SKP  VBN  VSS  VSS   1u    1u     1
-MK4   nmos  GN   GN   SKN  VSS   2u    0.5u   1
-MK5   nmos  VDD  VHI  SKN  VSS   2u    0.5u   1
-MK6   nmos  SKN  VBN  VSS  VSS   1u    1u     1
-MQ1   pmos  GP   GP   SQP  VDD   4u    0.5u   1
-MQ2   pmos  VSS  VLO  SQP  VDD   4u    0.5u   1
-MQ3   pmos  SQP  VBP  VDD  VDD   2u    1u     1
-MQ4   pmos  GN   GN   SQN  VDD   4u    0.5u   1
-MQ5   pmos  VSS  VLO  SQN  VDD   4u    0.5u   1
-MQ6   pmos  SQN  VBP  VDD  VDD   2u    1u     1
-MI1   nmos  RSTB RST  VSS  VSS   0.5u  0.13u  1
-MI2   pmos  RSTB RST  VDD  VDD   1u    0.13u  1
-MS1   nmos  DP   RST  DN   VSS   2u    0.13u  1
-MS2   pmos  DP   RSTB DN   VDD   4u    0.13u  2
-MS3   nmos  GP   RST  VB2  VSS   1u    0.13u  1
-MS4   pmos  GP   RSTB VB2  VDD   2u    0.13u  1
-MS5   nmos  GN   RST  VB2  VSS   1u    0.13u  1
-MS6   pmos  GN   RSTB VB2  VDD   2u    0.13u  1
+Q1P    nmos  XN    VXP   S1    VSS   32u    0.13u  4
+Q1N    nmos  XN    VXN   S1    VSS   32u    0.13u  4
+Q1R1   nmos  XP    VXC   S1    VSS   32u    0.13u  4
+Q1R2   nmos  XP    VXC   S1    VSS   32u    0.13u  4
+Q1T    nmos  S1    VBN   VSS   VSS   28u    0.5u   14
+Q1CN   nmos  DN    VCAS  XN    VSS   96u    0.4u   16
+Q1CP   nmos  DP    VCAS  XP    VSS   96u    0.4u   16
+Q1D    nmos  VCAS  VCAS  S1    VSS   1u     2u     1
+Q1B    pmos  VCAS  VBP   VDD   VDD   1u     0.5u   1
+
+Q2P    nmos  XN    GP    S2    VSS   24u    1u     4
+Q2N    nmos  XN    GN    S2    VSS   24u    1u     4
+Q2R1   nmos  XP    GR    S2    VSS   24u    1u     4
+Q2R2   nmos  XP    GR    S2    VSS   24u    1u     4
+Q2AP   nmos  XN    S0P   S2    VSS   2.88u  1u     1
+Q2AN   nmos  XN    S0N   S2    VSS   2.88u  1u     1
+Q2AR1  nmos  XP    GR    S2    VSS   2.88u  1u     1
+Q2AR2  nmos  XP    GR    S2    VSS   2.88u  1u     1
+Q2BP   nmos  XN    S1P   S2    VSS   6u     1u     1
+Q2BN   nmos  XN    S1N   S2    VSS   6u     1u     1
+Q2BR1  nmos  XP    GR    S2    VSS   6u     1u     1
+Q2BR2  nmos  XP    GR    S2    VSS   6u     1u     1
+Q2WP   nmos  XP    VB2   S2    VSS   132u   1u     22
+Q2WN   nmos  XN    VB2   S2    VSS   132u   1u     22
+Q2T    nmos  S2    VBN   VSS   VSS   13u    0.5u   13
+
+LFP    pmos  PCP   VBP   VDD   VDD   32u    0.5u   8
+LFN    pmos  PCN   VBP   VDD   VDD   32u    0.5u   8
+LCP    pmos  PCP   VCMG  VDD   VDD   24u    0.5u   6
+LCN    pmos  PCN   VCMG  VDD   VDD   24u    0.5u   6
+LKP    pmos  DP    VPC   PCP   VDD   128u   0.4u   32
+LKN    pmos  DN    VPC   PCN   VDD   128u   0.4u   32
+LKD    pmos  VPC   VPC   VDD   VDD   0.7u   0.5u   1
+LKB    nmos  VPC   VBN   VSS   VSS   1u     0.5u   1
+RHP    rppd  DP    DM                1u     18u
+RHN    rppd  DN    DM                1u     18u
+CIP    cmim  DP    VSS               23u    23u
+CIN    cmim  DN    VSS               23u    23u
+
+MC1    nmos  NA    DM    SC    VSS   8u     0.5u   2
+MC2    nmos  VCMG  VREF  SC    VSS   8u     0.5u   2
+MC3    pmos  VCMG  VCMG  VDD   VDD   8u     0.5u   2
+MC4    pmos  NA    NA    VDD   VDD   8u     0.5u   2
+MCT    nmos  SC    VBN   VSS   VSS   4u     0.5u   2
+MCU    pmos  VCMG  EN    VDD   VDD   0.5u   0.13u  1
+RR1    rppd  VDD   VREF              0.5u   77u
+RR2    rppd  VREF  RB                0.5u   163u
+MRS    nmos  RB    EN    VSS   VSS   1u     0.13u  1
+CR     cmim  VREF  VSS               8u     8u
+
+MB1    pmos  VHI   VBP   VDD   VDD   8u     0.5u   4
+RB3    rppd  VHI   VB2               0.5u   9.5u
+MB2    nmos  VB2   VB2   RB2   VSS   121u   1u     22
+RB0    rppd  RB2   VSS               0.5u   14u
+CB     cmim  VB2   VSS               12u    12u
+MB3    pmos  VLO   VBP   VDD   VDD   2u     0.5u   1
+MB4    nmos  VLO   VLO   VSS   VSS   30u    1u     6
+CH     cmim  VHI   VSS               6u     6u
+CL     cmim  VLO   VSS               6u     6u
+
+CCP    cmim  VYP   GP                31.6u  31.6u
+CCN    cmim  VYN   GN                31.6u  31.6u
+RBP    rppd  GP    VB2               0.5u   128u
+RBN    rppd  GN    VB2               0.5u   128u
+CCR1   cmim  VYC   GR                31.6u  31.6u
+CCR2   cmim  VYC   GR                31.6u  31.6u
+CCR3   cmim  VYC   GR                31.6u  31.6u
+RBR1   rppd  GR    VB2               0.5u   128u
+RBR2   rppd  GR    VB2               0.5u   128u
+RBR3   rppd  GR    VB2               0.5u   128u
+
+KP1    nmos  GP    GP    KSP   VSS   2u     0.5u   1
+KP2    nmos  VDD   VHI   KSP   VSS   2u     0.5u   1
+KP3    nmos  KSP   VBN   VSS   VSS   1u     1u     1
+KN1    nmos  GN    GN    KSN   VSS   2u     0.5u   1
+KN2    nmos  VDD   VHI   KSN   VSS   2u     0.5u   1
+KN3    nmos  KSN   VBN   VSS   VSS   1u     1u     1
+KR1    nmos  GR    GR    KSR   VSS   2u     0.5u   1
+KR2    nmos  VDD   VHI   KSR   VSS   2u     0.5u   1
+KR3    nmos  KSR   VBN   VSS   VSS   1u     1u     1
+JP1    pmos  GP    GP    JSP   VDD   4u     0.5u   1
+JP2    pmos  VSS   VLO   JSP   VDD   4u     0.5u   1
+JP3    pmos  JSP   VBP   VDD   VDD   2u     1u     1
+JN1    pmos  GN    GN    JSN   VDD   4u     0.5u   1
+JN2    pmos  VSS   VLO   JSN   VDD   4u     0.5u   1
+JN3    pmos  JSN   VBP   VDD   VDD   2u     1u     1
+JR1    pmos  GR    GR    JSR   VDD   4u     0.5u   1
+JR2    pmos  VSS   VLO   JSR   VDD   4u     0.5u   1
+JR3    pmos  JSR   VBP   VDD   VDD   2u     1u     1
+
+NR1    nmos  CLB   RST   VSS   VSS   0.5u   0.13u  1
+NR2    nmos  CLB   OUT   VSS   VSS   0.5u   0.13u  1
+NR3    pmos  NRM   RST   VDD   VDD   2u     0.13u  1
+NR4    pmos  CLB   OUT   NRM   VDD   2u     0.13u  1
+NI1    nmos  CL    CLB   VSS   VSS   1u     0.13u  1
+NI2    pmos  CL    CLB   VDD   VDD   2u     0.13u  1
+SPN    nmos  GP    CL    VB2   VSS   4u     0.13u  1
+SPP    pmos  GP    CLB   VB2   VDD   8u     0.13u  2
+SNN    nmos  GN    CL    VB2   VSS   4u     0.13u  1
+SNP    pmos  GN    CLB   VB2   VDD   8u     0.13u  2
+SRN    nmos  GR    CL    VB2   VSS   4u     0.13u  1
+SRP    pmos  GR    CLB   VB2   VDD   8u     0.13u  2
 """
 
 # ----------------------------------------------------------------------------
@@ -92,24 +132,36 @@ MS6   pmos  GN   RSTB VB2  VDD   2u    0.13u  1
 # Each letter is one unit of its device, and a device drawn n times is split
 # into n equal units (fingers for MOS, series segments for rppd). x is a
 # dummy of one finger of the next unit, t a substrate or well tap, and a
-# space leaves a gap.
+# space leaves a gap. A flipped row is mirrored top to bottom, so its gates
+# and plate bottoms face up.
 ROWS = [
-    ("caps",     "AB CD EF",                  dict(A="CC1", B="CC2", C="CB", D="CR", E="CH", F="CL")),
-    ("divider",  "AAAA BBBBBBBBB",            dict(A="RR1", B="RR2")),
-    ("nswitch",  "t AB t CD t EF t GHIJ t",
-     dict(A="MB2", B="MB4", C="MK1", D="MK4", E="MK2", F="MK5", G="MS1", H="MS3", I="MS5",
-          J="MI1")),
-    ("coupling", "ABBAABBAABBA CDDC EF",      dict(A="RB1", B="RB2", C="RH1", D="RH2", E="RB3", F="RB0")),
-    ("squarers", "t xEFGH ABCD IKLJ MOPN DCBA HGFEx t",
-     dict(A="M1", B="M2", C="M3", D="M4", E="M5", F="M6", G="M7", H="M8",
-          I="M9", J="M10", K="M11", L="M12", M="M13", N="M14", O="M15", P="M16")),
-    ("tails",    "t xABCBAx t xDEx t FGH t",
-     dict(A="MT1", B="MT2", C="MCT", D="MC1", E="MC2", F="MK3", G="MK6", H="MRS")),
-    ("load",     "t xACBDDBCAx t xEFx t",
-     dict(A="MP1", B="MP2", C="MP3", D="MP4", E="MC3", F="MC4")),
-    ("pswitch",  "t AB t CD t EF t GH t IJKL t",
-     dict(A="MB1", B="MB3", C="MQ1", D="MQ4", E="MQ2", F="MQ5", G="MQ3", H="MQ6",
-          I="MS2", J="MS4", K="MS6", L="MI2")),
+    ("coupling", True,  "CADBE",
+     dict(A="CCP", B="CCN", C="CCR1", D="CCR2", E="CCR3")),
+    ("bias",     False, "F JJJJJJJJJJ ABCDEEDCBAABCDEEDCBAABCDEEDCBAABCDEEDCBA KKKKLM GHI",
+     dict(A="RBP", B="RBN", C="RBR1", D="RBR2", E="RBR3", F="CB", G="CR", H="CH", I="CL",
+          J="RR2", K="RR1", L="RB3", M="RB0")),
+    ("nswitch",  False, "t MN t CBAJ t DEKF t LGHI t OPQ t",
+     dict(A="KP1", B="KP2", C="KP3", D="KR1", E="KR2", F="KR3", G="KN1", H="KN2", I="KN3",
+          J="SPN", K="SRN", L="SNN", M="NR1", N="NR2", O="NI1", P="MRS", Q="LKB")),
+    ("tails",    False, "t xABAx t xCx t xDx t E t",
+     dict(A="Q1T", B="Q2T", C="MB2", D="MB4", E="Q1D")),
+    ("squarers", False, "t xEF t ACBD t KMGI OQPR t RPQO JHNL t DBCA t FEx t",
+     dict(A="Q2P", B="Q2N", C="Q2R1", D="Q2R2", E="Q2WP", F="Q2WN",
+          G="Q2AP", H="Q2AN", I="Q2AR1", J="Q2AR2", K="Q2BP", L="Q2BN", M="Q2BR1", N="Q2BR2",
+          O="Q1P", P="Q1N", Q="Q1R1", R="Q1R2")),
+    ("ncascode", True,  "t xABBAABBAx t",
+     dict(A="Q1CN", B="Q1CP")),
+    ("integrator", False, "A CDDC B",
+     dict(A="CIP", B="CIN", C="RHP", D="RHN")),
+    ("cmfb",     False, "t xABBAx t xCx t",
+     dict(A="MC1", B="MC2", C="MCT")),
+    ("pcascode", False, "t xABBA t ABBAx t C t",
+     dict(A="LKP", B="LKN", C="LKD")),
+    ("load",     True,  "t xACBDDBCAx t xEFFEx t G t",
+     dict(A="LFP", B="LFN", C="LCP", D="LCN", E="MC3", F="MC4", G="MCU")),
+    ("pswitch",  False, "t PQ t MN t CBAJ t DEKF t LGHI t O t R t",
+     dict(A="JP1", B="JP2", C="JP3", D="JR1", E="JR2", F="JR3", G="JN1", H="JN2", I="JN3",
+          J="SPP", K="SRP", L="SNP", M="NR3", N="NR4", O="NI2", P="MB1", Q="MB3", R="Q1B")),
 ]
 
 # ----------------------------------------------------------------------------
@@ -126,6 +178,7 @@ LANE_PITCH   = 0.80
 CHANNEL_EDGE = 0.60
 SPINE_PITCH  = 0.60
 SPINE_CLEAR  = 1
+PAIR_CLEAR   = 6
 ROW_SPACE    = 1.20
 CAP_TAB      = 2.00
 TOP_VIA      = 0.42
@@ -148,6 +201,8 @@ def read_devices(text):
     devices = {}
     for line in text.strip().splitlines():
         words = line.split()
+        if not words:
+            continue
         name, kind = words[0], words[1]
         if kind in ("nmos", "pmos"):
             nets, (w, l, ng) = words[2:6], words[6:9]
@@ -160,7 +215,7 @@ def read_devices(text):
 
 def count_units(rows):
     counts = {}
-    for _, order, letters in rows:
+    for _, _, order, letters in rows:
         for letter in order:
             if letter in letters:
                 name = letters[letter]
@@ -196,8 +251,9 @@ class Canvas:
             self.pcells[key] = cell
         return self.pcells[key]
 
-    def place(self, cell, x, y):
-        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    def place(self, cell, x, y, mirrored=False):
+        rotation = pya.DTrans.M0 if mirrored else pya.DTrans.R0
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, x, y)))
 
     def shapes_of(self, cell, layer):
         boxes = set()
@@ -219,11 +275,19 @@ def size_text(value):
 # A pin is (net, x, y, side, metal): a via landing at (x, y) relative to the
 # unit's origin, routed up or down to the channel on that side of the row.
 class Unit:
-    def __init__(self, cell, pins, extra, left, right, bottom, top):
+    def __init__(self, cell, pins, extra, left, right, bottom, top, mirrored=False):
         self.cell = cell
         self.pins = pins
         self.extra = extra
         self.left, self.right, self.bottom, self.top = left, right, bottom, top
+        self.mirrored = mirrored
+
+    def flipped(self):
+        other = {"up": "down", "down": "up"}
+        pins = [(net, x, -y, other[side], metal) for net, x, y, side, metal in self.pins]
+        extra = [(layer, left, -top, right, -bottom) for layer, left, bottom, right, top in self.extra]
+        return Unit(self.cell, pins, extra, self.left, self.right, -self.top, -self.bottom,
+                    not self.mirrored)
 
 
 def mos_unit(canvas, kind, nets, w, l, ng):
@@ -358,10 +422,25 @@ def chain_resistors(canvas, devices, items):
 # ----------------------------------------------------------------------------
 # Channel routing
 # ----------------------------------------------------------------------------
-def assign_lanes(spans):
-    """Left-edge packing of {net: (left, right)} into lanes, returns {net: lane}."""
+def assign_lanes(spans, seen):
+    """Left-edge packing of {net: (left, right)} into lanes, returns {net: lane}.
+
+    Lane 0 is nearest the row. Matched pairs take the first lanes, side by
+    side, so both members cross the same lanes on the way to their pins, and
+    one empty lane keeps the other nets off the outer member. The order within
+    a pair alternates from channel to channel, counted in seen.
+    """
     lanes, ends = {}, []
-    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+    for pair in MIRRORED:
+        if all(net in spans for net in pair):
+            seen[pair] = seen.get(pair, 0) + 1
+            for net in (pair[::-1] if seen[pair] % 2 == 0 else pair):
+                lanes[net] = len(ends)
+                ends.append(float("inf"))
+    if ends:
+        ends.append(float("inf"))
+    others = {net: span for net, span in spans.items() if net not in lanes}
+    for net, (left, right) in sorted(others.items(), key=lambda item: (item[1][0], item[0])):
         for lane, end in enumerate(ends):
             if left > end + LANE_PITCH:
                 ends[lane] = right
@@ -378,27 +457,72 @@ def place_spines(channels, homes, nets, plates, width):
 
     Spines whose channel ranges meet keep SPINE_CLEAR empty columns between
     them, because side by side over the cell's height they couple tens of fF.
-    Spines keep clear of the plates' stubs in the channels they cross.
+    Spines keep clear of the plates' stubs in the channels they cross. The
+    columns are symmetric about the cell's centre, and each pair in MIRRORED
+    takes a column and its mirror image together. Other spines keep
+    PAIR_CLEAR columns from a matched spine, so that no lone neighbour adds
+    to one side of a pair.
     """
     count = int(width / SPINE_PITCH) + 1
+    offset = (width - (count - 1) * SPINE_PITCH) / 2
+    column_x = [offset + k * SPINE_PITCH for k in range(count)]
     taken = {}
     spine_x = {}
-    order = sorted(nets, key=lambda net: (min(homes[net]) - max(homes[net]), net))
-    for net in order:
-        low, high = min(homes[net]), max(homes[net])
+
+    def span(net):
+        return min(homes[net]), max(homes[net])
+
+    def centre(net):
         xs = [x for channel in channels for pin, x, _, _ in channel["pins"] if pin == net]
-        centre = sum(xs) / len(xs)
-        for column in sorted(range(count), key=lambda k: abs(k * SPINE_PITCH - centre)):
-            x = column * SPINE_PITCH
-            if any(low <= number <= high and abs(x - plate) < 2 * SPINE_PITCH for number, plate in plates):
-                continue
-            near = range(column - SPINE_CLEAR, column + SPINE_CLEAR + 1)
-            if any(low <= other_high and other_low <= high
-                   for k in near for other_low, other_high in taken.get(k, [])):
-                continue
-            taken.setdefault(column, []).append((low, high))
-            spine_x[net] = x
-            break
+        return sum(xs) / len(xs)
+
+    partner = {}
+    for first, second in MIRRORED:
+        if first in nets and second in nets:
+            partner[first] = second
+    matched = set(partner) | set(partner.values())
+
+    def clear(net):
+        return PAIR_CLEAR if net in matched else SPINE_CLEAR
+
+    def free(net, column):
+        low, high = span(net)
+        x = column_x[column]
+        if any(low <= number <= high and abs(x - plate) < 2 * SPINE_PITCH for number, plate in plates):
+            return False
+        for k in range(column - PAIR_CLEAR, column + PAIR_CLEAR + 1):
+            for other_low, other_high, other_clear in taken.get(k, []):
+                if abs(k - column) <= max(clear(net), other_clear) and low <= other_high and other_low <= high:
+                    return False
+        return True
+
+    def take(net, column):
+        taken.setdefault(column, []).append(span(net) + (clear(net),))
+        spine_x[net] = column_x[column]
+
+    # pairs first, then the rest, longest spines first
+    pairs = [(net, partner[net]) for net in partner]
+    rest = [net for net in nets if net not in partner and net not in partner.values()]
+    for first, second in sorted(pairs, key=lambda pair: (min(homes[pair[0]]) - max(homes[pair[0]]), pair)):
+        target = (centre(first), centre(second))
+        columns = sorted(range(count), key=lambda k: abs(column_x[k] - target[0])
+                         + abs(column_x[count - 1 - k] - target[1]))
+        for column in columns:
+            mirror = count - 1 - column
+            if column != mirror and free(first, column) and free(second, mirror):
+                take(first, column)
+                if free(second, mirror):
+                    take(second, mirror)
+                    break
+                taken[column].pop()
+                del spine_x[first]
+        else:
+            raise ValueError(f"no mirrored columns for the spines of {first} and {second}")
+    for net in sorted(rest, key=lambda net: (min(homes[net]) - max(homes[net]), net)):
+        for column in sorted(range(count), key=lambda k: abs(column_x[k] - centre(net))):
+            if free(net, column):
+                take(net, column)
+                break
         else:
             raise ValueError(f"no free column for the spine of {net}")
     return spine_x
@@ -415,8 +539,10 @@ def draw(layout):
 
     # place units along each row
     rows = []
-    for name, order, letters in ROWS:
+    for name, flip, order, letters in ROWS:
         units = chain_resistors(canvas, devices, row_units(canvas, devices, counts, order, letters))
+        if flip:
+            units = [unit.flipped() if unit else unit for unit in units]
         placed, x = [], 0.0
         for unit in units:
             if unit is None:
@@ -454,6 +580,7 @@ def draw(layout):
               for _, x, _, metal in channel["pins"] if metal == "Metal5"]
     spine_x = place_spines(channels, homes, spine_nets, plates, width)
 
+    seen = {}
     for channel in channels:
         spans = {}
         for net, x, _, _ in channel["pins"]:
@@ -464,7 +591,7 @@ def draw(layout):
                 left, right = min(left, spine_x[net]), max(right, spine_x[net])
             spans[net] = (left, max(right, left + MIN_LENGTH - 2 * VIA_END))
         channel["spans"] = spans
-        channel["lanes"], channel["count"] = assign_lanes(spans)
+        channel["lanes"], channel["count"] = assign_lanes(spans, seen)
         channel["height"] = 2 * CHANNEL_EDGE + max(channel["count"] - 1, 0) * LANE_PITCH
 
     # stack channels and rows from the bottom
@@ -482,14 +609,20 @@ def draw(layout):
     # devices and their local shapes
     for row in rows:
         for unit, x in row["placed"]:
-            canvas.place(unit.cell, x, row["y"])
+            canvas.place(unit.cell, x, row["y"], unit.mirrored)
             for layer, left, bottom, right, top in unit.extra:
                 canvas.box(layer, x + left, row["y"] + bottom, x + right, row["y"] + top)
 
-    # one well over both PMOS rows
-    wells = [row for row, (name, _, letters) in zip(rows, ROWS)
-             if any(devices[d]["kind"] == "pmos" for d in letters.values())]
-    if wells:
+    # one well over each run of adjacent PMOS rows
+    runs = []
+    for number, (_, _, _, letters) in enumerate(ROWS):
+        if any(devices[d]["kind"] == "pmos" for d in letters.values()):
+            if runs and runs[-1][-1] == number - 1:
+                runs[-1].append(number)
+            else:
+                runs.append([number])
+    for run in runs:
+        wells = [rows[number] for number in run]
         left = min(x + u.left for row in wells for u, x in row["placed"]) - 0.6
         right = max(x + u.right for row in wells for u, x in row["placed"]) + 0.6
         bottom = min(row["y"] + row["bottom"] for row in wells) - 0.6
@@ -499,8 +632,9 @@ def draw(layout):
     # stubs from every pin to its lane, Metal2 for devices and Metal4 for plates
     for channel in channels:
         row = rows[channel["row"]]
-        lane_y = {net: channel["base"] + CHANNEL_EDGE + lane * LANE_PITCH
-                  for net, lane in channel["lanes"].items()}
+        rank = {net: lane if channel["side"] == "up" else channel["count"] - 1 - lane
+                for net, lane in channel["lanes"].items()}
+        lane_y = {net: channel["base"] + CHANNEL_EDGE + lane * LANE_PITCH for net, lane in rank.items()}
         for net, x, py, metal in channel["pins"]:
             y_pin = row["y"] + py
             if metal == "Metal1":
