@@ -9,52 +9,55 @@
 * SQ1, squares VX
 * ----------------------------------------------------------------------------
 * signal pair on DN, reference pair on DP, so energy lifts DP - DN
-XQ1P   XN    VXP   S1    VSS  sg13_lv_nmos w=32u   l=0.13u ng=4   $ IC near 0.5, light on VX
-XQ1N   XN    VXN   S1    VSS  sg13_lv_nmos w=32u   l=0.13u ng=4   $ IC near 0.5, light on VX
-XQ1R1  XP    VXC   S1    VSS  sg13_lv_nmos w=32u   l=0.13u ng=4   $ matches the signal pair
-XQ1R2  XP    VXC   S1    VSS  sg13_lv_nmos w=32u   l=0.13u ng=4   $ matches the signal pair
-XQ1T   S1    VBN   VSS   VSS  sg13_lv_nmos w=28u   l=0.5u  ng=14  $ 28 units, 280 uA
+XQ1P   XN    VXP   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=7   $ 80 uA at tt, gm/I near 22
+XQ1N   XN    VXN   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=7   $ 80 uA at tt, gm/I near 22
+XQ1R1  XP    VXC   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=7   $ matches the signal pair
+XQ1R2  XP    VXC   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=7   $ matches the signal pair
+XQ1T   S1    VBN   VSS   VSS  sg13_lv_nmos w=32u   l=0.5u  ng=16  $ 32 units, 320 uA
 
 * cascodes, shared with SQ2
 * SQ1's short devices and SQ2 in weak inversion have early voltages near 1 V,
 * which left about 12 kohm a side, so the cascodes keep them from setting the
-* load and tau.
-XQ1CN  DN    VCAS  XN    VSS  sg13_lv_nmos w=96u   l=0.4u  ng=16  $ low VGS at 205 uA
-XQ1CP  DP    VCAS  XP    VSS  sg13_lv_nmos w=96u   l=0.4u  ng=16  $ low VGS at 205 uA
+* load and tau. At ff_hot the whole stack has about 30 mV to spare, so the
+* cascodes are wide rather than long. 0.8 um devices entered the triode region
+* there and lowered R_half by a tenth.
+XQ1CN  DN    VCAS  XN    VSS  sg13_lv_nmos w=144u  l=0.4u  ng=24  $ low VGS at 190 uA
+XQ1CP  DP    VCAS  XP    VSS  sg13_lv_nmos w=144u  l=0.4u  ng=24  $ low VGS at 190 uA
 
 * cascode gate rides on S1, so the pair keeps its drain margin as VXC moves
-XQ1D   VCAS  VCAS  S1    VSS  sg13_lv_nmos w=1u    l=2u    ng=1   $ high density, sets the pair VDS
+XQ1D   VCAS  VCAS  S1    VSS  sg13_lv_nmos w=1.25u l=2u    ng=1   $ sets the pair VDS, 30 mV into triode at ss_cold
 XQ1B   VCAS  VBP   VDD   VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1   $ half unit, 5 uA into S1
 
 * ----------------------------------------------------------------------------
 * SQ2, squares U = GP - GN
 * ----------------------------------------------------------------------------
 * base
-XQ2P   XN    GP    S2    VSS  sg13_lv_nmos w=24u   l=1u    ng=4   $ 24 um2, 1.1 mV sigma
-XQ2N   XN    GN    S2    VSS  sg13_lv_nmos w=24u   l=1u    ng=4   $ 24 um2, 1.1 mV sigma
-XQ2R1  XP    GR    S2    VSS  sg13_lv_nmos w=24u   l=1u    ng=4   $ matches the base
-XQ2R2  XP    GR    S2    VSS  sg13_lv_nmos w=24u   l=1u    ng=4   $ matches the base
+XQ2P   XN    GP    S2    VSS  sg13_lv_nmos w=48u   l=0.5u  ng=8   $ 24 um2, 1.1 mV sigma
+XQ2N   XN    GN    S2    VSS  sg13_lv_nmos w=48u   l=0.5u  ng=8   $ 24 um2, 1.1 mV sigma
+XQ2R1  XP    GR    S2    VSS  sg13_lv_nmos w=48u   l=0.5u  ng=8   $ matches the base
+XQ2R2  XP    GR    S2    VSS  sg13_lv_nmos w=48u   l=0.5u  ng=8   $ matches the base
 
 * slice 0, 0.12 of the base
-XQ2AP  XN    S0P   S2    VSS  sg13_lv_nmos w=2.88u l=1u    ng=1   $ x1.12 on k
-XQ2AN  XN    S0N   S2    VSS  sg13_lv_nmos w=2.88u l=1u    ng=1   $ x1.12 on k
-XQ2AR1 XP    GR    S2    VSS  sg13_lv_nmos w=2.88u l=1u    ng=1   $ matches slice 0
-XQ2AR2 XP    GR    S2    VSS  sg13_lv_nmos w=2.88u l=1u    ng=1   $ matches slice 0
+XQ2AP  XN    S0P   S2    VSS  sg13_lv_nmos w=5.76u l=0.5u  ng=1   $ x1.12 on k
+XQ2AN  XN    S0N   S2    VSS  sg13_lv_nmos w=5.76u l=0.5u  ng=1   $ x1.12 on k
+XQ2AR1 XP    GR    S2    VSS  sg13_lv_nmos w=5.76u l=0.5u  ng=1   $ matches slice 0
+XQ2AR2 XP    GR    S2    VSS  sg13_lv_nmos w=5.76u l=0.5u  ng=1   $ matches slice 0
 
-* slice 1, 0.25 of the base
-XQ2BP  XN    S1P   S2    VSS  sg13_lv_nmos w=6u    l=1u    ng=1   $ x1.25 on k
-XQ2BN  XN    S1N   S2    VSS  sg13_lv_nmos w=6u    l=1u    ng=1   $ x1.25 on k
-XQ2BR1 XP    GR    S2    VSS  sg13_lv_nmos w=6u    l=1u    ng=1   $ matches slice 1
-XQ2BR2 XP    GR    S2    VSS  sg13_lv_nmos w=6u    l=1u    ng=1   $ matches slice 1
+* slice 1, 0.26 of the base
+XQ2BP  XN    S1P   S2    VSS  sg13_lv_nmos w=12.48u l=0.5u ng=2   $ x1.26 on k, base finger width
+XQ2BN  XN    S1N   S2    VSS  sg13_lv_nmos w=12.48u l=0.5u ng=2   $ x1.26 on k, base finger width
+XQ2BR1 XP    GR    S2    VSS  sg13_lv_nmos w=12.48u l=0.5u ng=2   $ matches slice 1
+XQ2BR2 XP    GR    S2    VSS  sg13_lv_nmos w=12.48u l=0.5u ng=2   $ matches slice 1
 
 * ballast
-* Equal halves on VB2 take two thirds of the tail. They set k by a width ratio
-* and keep SQ2 near weak inversion, where k follows R*I/(n*UT)^2 and holds over
-* the corners, while the full tail still reaches the load at full scale.
-XQ2WP  XP    VB2   S2    VSS  sg13_lv_nmos w=132u  l=1u    ng=22  $ 5.5 base widths
-XQ2WN  XN    VB2   S2    VSS  sg13_lv_nmos w=132u  l=1u    ng=22  $ 5.5 base widths
+* Equal halves on VB2 take four fifths of the tail. They set k by a width ratio
+* and keep SQ2 in weak inversion, where k follows R*I/(n*UT)^2. The reference
+* current rises about as fast as UT^2 from ss_cold to ff_hot, so k then moves
+* only with R_half. A stronger inversion level spread k more, not less.
+XQ2WP  XP    VB2   S2    VSS  sg13_lv_nmos w=504u  l=0.5u  ng=84  $ 10.5 base widths
+XQ2WN  XN    VB2   S2    VSS  sg13_lv_nmos w=504u  l=0.5u  ng=84  $ 10.5 base widths
 
-XQ2T   S2    VBN   VSS   VSS  sg13_lv_nmos w=13u   l=0.5u  ng=13  $ 13 units, 130 uA
+XQ2T   S2    VBN   VSS   VSS  sg13_lv_nmos w=8u    l=0.5u  ng=8   $ 8 units, 80 uA
 
 * ----------------------------------------------------------------------------
 * shared load and integrator
@@ -67,19 +70,19 @@ XLCN   PCN   VCMG  VDD   VDD  sg13_lv_pmos w=24u   l=0.5u  ng=6   $ three CMFB d
 * cascodes
 * R_half times the side current is about 1 V, so the load needs an early
 * voltage far above that. Plain 1 um devices halved the gain and tau.
-XLKP   DP    VPC   PCP   VDD  sg13_lv_pmos w=128u  l=0.4u  ng=32  $ low VSG at 200 uA
-XLKN   DN    VPC   PCN   VDD  sg13_lv_pmos w=128u  l=0.4u  ng=32  $ low VSG at 200 uA
-XLKD   VPC   VPC   VDD   VDD  sg13_lv_pmos w=0.7u  l=0.5u  ng=1   $ high density, sets the source VSD
+XLKP   DP    VPC   PCP   VDD  sg13_lv_pmos w=192u  l=0.4u  ng=48  $ low VSG at 190 uA
+XLKN   DN    VPC   PCN   VDD  sg13_lv_pmos w=192u  l=0.4u  ng=48  $ low VSG at 190 uA
+XLKD   VPC   VPC   VDD   VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1   $ high density, sets the source VSD
 XLKB   VPC   VBN   VSS   VSS  sg13_lv_nmos w=1u    l=0.5u  ng=1   $ one unit, 10 uA
 
 XRHP   DP    DM    VSS   rppd w=1u    l=18u   b=0                  $ R_half, sets g, k and tau
 XRHN   DN    DM    VSS   rppd w=1u    l=18u   b=0                  $ R_half, sets g, k and tau
 
-XCIP   DP    VSS   cap_cmim w=23u l=23u                            $ 0.79 pF, tau 4.9 ns with R_half
-XCIN   DN    VSS   cap_cmim w=23u l=23u                            $ 0.79 pF, tau 4.9 ns with R_half
+XCIP   DP    VSS   cap_cmim w=24.9u l=24.9u                        $ 0.92 pF, tau 4 to 6 ns with R_half
+XCIN   DN    VSS   cap_cmim w=24.9u l=24.9u                        $ 0.92 pF, tau 4 to 6 ns with R_half
 
 * ----------------------------------------------------------------------------
-* common-mode feedback, DM to 0.68 VDD
+* common-mode feedback, DM to 0.63 VDD
 * ----------------------------------------------------------------------------
 XMC1   NA    DM    SC    VSS  sg13_lv_nmos w=8u    l=0.5u  ng=2   $ 20 uA a side
 XMC2   VCMG  VREF  SC    VSS  sg13_lv_nmos w=8u    l=0.5u  ng=2   $ 20 uA a side
@@ -88,8 +91,9 @@ XMC4   NA    NA    VDD   VDD  sg13_lv_pmos w=8u    l=0.5u  ng=2   $ balances XMC
 XMCT   SC    VBN   VSS   VSS  sg13_lv_nmos w=4u    l=0.5u  ng=2   $ four units, 40 uA
 XMCU   VCMG  EN    VDD   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ holds the load off when disabled
 
-XRR1   VDD   VREF  VSS  rppd w=0.5u l=77u  b=0                      $ 0.32 of the divider
-XRR2   VREF  RB    VSS  rppd w=0.5u l=163u b=0                      $ 0.68 of the divider
+* At 0.68 VDD the PMOS cascodes left saturation at ff_hot.
+XRR1   VDD   VREF  VSS  rppd w=0.5u l=88.8u  b=0                    $ 0.37 of the divider
+XRR2   VREF  RB    VSS  rppd w=0.5u l=151.2u b=0                    $ 0.63 of the divider
 XMRS   RB    EN    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1   $ divider off when disabled
 XCR    VREF  VSS   cap_cmim w=8u  l=8u                              $ quiet reference
 
@@ -100,13 +104,13 @@ XCR    VREF  VSS   cap_cmim w=8u  l=8u                              $ quiet refe
 * headroom. Its 40 uA recharges the coupling capacitors through the clamps.
 XMB1   VHI   VBP   VDD   VDD  sg13_lv_pmos w=8u    l=0.5u  ng=4   $ four units, 40 uA
 XRB3   VHI   VB2   VSS  rppd w=0.5u l=9.5u b=0                      $ window top 0.2 V above VB2
-XMB2   VB2   VB2   RB2   VSS  sg13_lv_nmos w=121u  l=1u    ng=22  $ SQ2 density at 40 uA
+XMB2   VB2   VB2   RB2   VSS  sg13_lv_nmos w=636u  l=0.5u  ng=106 $ SQ2 density at 40 uA
 XRB0   RB2   VSS   VSS  rppd w=0.5u l=14u  b=0                      $ 0.3 V tail headroom
 XCB    VB2   VSS   cap_cmim w=12u l=12u                             $ holds VB2 under clamp steps
 
 * same density with the source grounded sits 0.2 V below VB2
 XMB3   VLO   VBP   VDD   VDD  sg13_lv_pmos w=2u    l=0.5u  ng=1   $ one unit, 10 uA
-XMB4   VLO   VLO   VSS   VSS  sg13_lv_nmos w=30u   l=1u    ng=6   $ SQ2 density at 10 uA
+XMB4   VLO   VLO   VSS   VSS  sg13_lv_nmos w=159u  l=0.5u  ng=27  $ SQ2 density at 10 uA
 XCH    VHI   VSS   cap_cmim w=6u  l=6u                              $ quiet window edge
 XCL    VLO   VSS   cap_cmim w=6u  l=6u                              $ quiet window edge
 
