@@ -8,44 +8,44 @@
 * ----------------------------------------------------------------------------
 * input pair and tails
 * ----------------------------------------------------------------------------
-XM1   VYN   DP    SP    VSS  sg13_lv_nmos w=20u l=0.5u ng=4   $ reference L, gm*R of 0.33 to 0.36; Miller share under 150 fF
-XM2   VYP   DN    SN    VSS  sg13_lv_nmos w=20u l=0.5u ng=4   $ reference L, gm*R of 0.33 to 0.36; Miller share under 150 fF
-XMTP  SP    VBN   VSS   VSS  sg13_lv_nmos w=12u l=0.5u ng=12  $ 12 units, 110 uA at tt
-XMTN  SN    VBN   VSS   VSS  sg13_lv_nmos w=12u l=0.5u ng=12  $ 12 units, 110 uA at tt
+XM1   VYN   DP    SP    VSS  sg13_lv_nmos w=17u l=0.4u ng=4   $ gm*ro near 17 caps B; W set by the 150 fF at DP with B of 11
+XM2   VYP   DN    SN    VSS  sg13_lv_nmos w=17u l=0.4u ng=4   $ gm*ro near 17 caps B; W set by the 150 fF at DN with B of 11
+XMTP  SP    VBN   VSS   VSS  sg13_lv_nmos w=21u l=0.5u ng=21  $ 21 units, 188 uA at tt for gm under the SQ2 load
+XMTN  SN    VBN   VSS   VSS  sg13_lv_nmos w=21u l=0.5u ng=21  $ 21 units, 188 uA at tt for gm under the SQ2 load
 
 * ----------------------------------------------------------------------------
 * split degeneration, gain segments for the two MSBs
 * ----------------------------------------------------------------------------
 * The trim switches sit in trim_dac and short D3, then D2, then D1. Each tail
 * feeds its own side, so no DC crosses the chain and the switches see SP and SN
-* (0.27 to 0.48 V) with full gate drive.
-XRFP  SP    D1P   VSS        rppd w=1u l=2u b=0               $ Rf, gm*Rf near 0.8 halves the gm spread at code 3
-XR1P  D1P   D2P   VSS        rppd w=1u l=2.2u b=0             $ code 2 step, x1.25
-XR2P  D2P   D3P   VSS        rppd w=1u l=2.9u b=0             $ code 1 step, x1.25
-XR3   D3P   D3N   VSS        rppd w=1u l=7.2u b=0             $ code 0 step, x1.25, both halves in one
-XR2N  D3N   D2N   VSS        rppd w=1u l=2.9u b=0             $ code 1 step, x1.25
-XR1N  D2N   D1N   VSS        rppd w=1u l=2.2u b=0             $ code 2 step, x1.25
-XRFN  D1N   SN    VSS        rppd w=1u l=2u b=0               $ Rf, gm*Rf near 0.8 halves the gm spread at code 3
+* (0.22 to 0.45 V) with full gate drive.
+XRFP  SP    D1P   VSS        rppd w=1u l=0.6u b=0             $ Rf, short so that code 3 reaches B of 9.8
+XR1P  D1P   D2P   VSS        rppd w=1u l=1.12u b=0            $ code 2 step, x1.21
+XR2P  D2P   D3P   VSS        rppd w=1u l=1.57u b=0            $ code 1 step, x1.21
+XR3   D3P   D3N   VSS        rppd w=1u l=5.2u b=0             $ code 0 step, x1.21, both halves in one
+XR2N  D3N   D2N   VSS        rppd w=1u l=1.57u b=0            $ code 1 step, x1.21
+XR1N  D2N   D1N   VSS        rppd w=1u l=1.12u b=0            $ code 2 step, x1.21
+XRFN  D1N   SN    VSS        rppd w=1u l=0.6u b=0             $ Rf, short so that code 3 reaches B of 9.8
 
 * ----------------------------------------------------------------------------
 * loads and averager
 * ----------------------------------------------------------------------------
-XMLP  VYP   VYC   VDD   VDD  sg13_lv_pmos w=64u l=1u ng=16    $ wide for VYC 0.54 V at ss_cold, long for ro
-XMLN  VYN   VYC   VDD   VDD  sg13_lv_pmos w=64u l=1u ng=16    $ wide for VYC 0.54 V at ss_cold, long for ro
-XRAP  VYP   VYC   VSS        rppd w=1u l=110u b=0             $ 29k averager half, B = 8 at code 3
-XRAN  VYN   VYC   VSS        rppd w=1u l=110u b=0             $ 29k averager half, B = 8 at code 3
+XMLP  VYP   VYC   VDD   VDD  sg13_lv_pmos w=96u l=1u ng=24    $ wide for VYC 0.53 V at ss_cold at 188 uA, long for ro
+XMLN  VYN   VYC   VDD   VDD  sg13_lv_pmos w=96u l=1u ng=24    $ wide for VYC 0.53 V at ss_cold at 188 uA, long for ro
+XRAP  VYP   VYC   VSS        rppd w=1u l=170u b=0             $ 44k averager half, in-loop B of 9.8 at code 3
+XRAN  VYN   VYC   VSS        rppd w=1u l=170u b=0             $ 44k averager half, in-loop B of 9.8 at code 3
 
 * ----------------------------------------------------------------------------
 * offset correction
 * ----------------------------------------------------------------------------
-* A share of each load, degenerated so that about 0.12 V at HOLD cancels
+* A share of each load, degenerated so that about 0.15 V at HOLD cancels
 * 25 mV at DP - DN at code 3. The hold capacitor returns to VDD, as the
 * gates of these devices do.
-XMCP  VYP   HOLD  CSP   VDD  sg13_lv_pmos w=32u l=1u ng=4     $ 14 uA at ss_cold, range for 25 mV at code 3
-XMCN  VYN   VYC   CSN   VDD  sg13_lv_pmos w=32u l=1u ng=4     $ 14 uA at ss_cold, range for 25 mV at code 3
+XMCP  VYP   HOLD  CSP   VDD  sg13_lv_pmos w=48u l=0.5u ng=6   $ short for current at little drain load, range for 25 mV at code 3
+XMCN  VYN   VYC   CSN   VDD  sg13_lv_pmos w=48u l=0.5u ng=6   $ short for current at little drain load, range for 25 mV at code 3
 XRCP  VDD   CSP   VSS        rppd w=0.5u l=4u b=0             $ 2.2k, lowers the HOLD gain to about 1.7
 XRCN  VDD   CSN   VSS        rppd w=0.5u l=4u b=0             $ 2.2k, lowers the HOLD gain to about 1.7
-XCH   HOLD  VDD              cap_cmim w=48u l=48u             $ 3.5 pF, loop time constant 2 to 6 us
+XCH   HOLD  VDD              cap_cmim w=51u l=51u             $ 3.9 pF, loop time constant 2.3 to 6.3 us
 
 * ----------------------------------------------------------------------------
 * control

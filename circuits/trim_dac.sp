@@ -46,9 +46,9 @@ XO3P  E3    O1B   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 $ minimum, decode 
 * degeneration switches, nested from the centre of the ladder
 * ----------------------------------------------------------------------------
 * The ladder sits near 0.3 V, so NMOS switches alone have full gate drive.
-XSW3  D3P   E3    D3N   VSS  sg13_lv_nmos w=8u   l=0.13u ng=2 $ 60 ohm, a tenth of the smallest segment
-XSW2  D2P   T3    D2N   VSS  sg13_lv_nmos w=8u   l=0.13u ng=2 $ 60 ohm, a tenth of the smallest segment
-XSW1  D1P   E1    D1N   VSS  sg13_lv_nmos w=8u   l=0.13u ng=2 $ 60 ohm, a tenth of the smallest segment
+XSW3  D3P   E3    D3N   VSS  sg13_lv_nmos w=12u  l=0.13u ng=4 $ 121 ohm, 137 at ss_cold, a tenth of its 1.4 kohm segment
+XSW2  D2P   T3    D2N   VSS  sg13_lv_nmos w=20u  l=0.13u ng=4 $ 68 ohm, 76 at ss_cold, a tenth of its 0.95 kohm segment
+XSW1  D1P   E1    D1N   VSS  sg13_lv_nmos w=24u  l=0.13u ng=8 $ 60 ohm, 68 at ss_cold, a tenth of its 0.72 kohm segment
 
 * ----------------------------------------------------------------------------
 * SQ2 slice gates: signal when the bit is set, reference gate when clear

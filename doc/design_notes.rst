@@ -130,3 +130,36 @@ divider impedance is tens of kohm, and pulled the threshold back for a moment.
 A 55 fF cap_cmim on RA and on RB absorbs the kick. The slicer block bench then
 gives a rise at 271 to 334 mV and a fall at 84 to 122 mV at the three corners
 (schematic), with a single edge each way.
+
+1.14 Amplifier gain lost to SQ2's coupling load
+-----------------------------------------------
+In the macro each of VYP and VYN drives SQ2's 1.5 pF coupling capacitor into
+66 kohm and about 150 fF of gate, which loads the amplifier with a few tens of
+kohm from 10 to 50 MHz. The loop-gain bench (schematic) read B of 3.57 to 6.87
+over the MSB codes at tt, against 4.36 to 8.01 in the block bench, and the trim
+ended at code 15 at every corner. A longer averager half alone gains little,
+because the input devices' gm·ro is only about 17 at the 0.3 V across them and
+caps B at any load. Gm was raised instead: 188 uA a side, a shorter Rf
+(0.6 squares) and a shorter ladder, with 44 kohm averager halves and wider
+PMOS loads for the extra current. The input devices went to 17 um by 0.4 um
+so that the larger Miller share still leaves DP and DN under 150 fF. The
+stronger pair needs more correction current for 25 mV at code 3, so the
+offset devices were shortened to 0.5 um, and the hold capacitor grew to
+3.9 pF to keep the offset loop's time constant above 2 us at ff_hot.
+
+The in-loop B of the loop-gain bench (schematic, 16 codes run at each corner)
+is given below.
+
+=========  =====  =====  =====  =====  ==============
+Corner     MSB 0  MSB 1  MSB 2  MSB 3  step
+=========  =====  =====  =====  =====  ==============
+tt         5.52   6.69   8.14   9.80   x1.21 to 1.22
+ss_cold    5.77   6.99   8.51   10.25  x1.21 to 1.22
+ff_hot     5.03   6.07   7.35   8.82   x1.20 to 1.21
+=========  =====  =====  =====  =====  ==============
+
+The corner spread of B at one code is 1.15 to 1.16, against 1.06 to 1.07
+before, because the shorter degeneration lets more of gm's spread through
+and gm·ro differs between corners. Code 3 stays about 7% short of a 1.5-fold
+gain and the steps are 1.21 rather than 1.24, both from the gm·ro cap. These
+are open.

@@ -47,9 +47,9 @@ XCO   out   0     cparasitic c=20f
 VG3   g3    0     {code >= 1 ? vdd : 0}
 VG2   g2    0     {code >= 2 ? vdd : 0}
 VG1   g1    0     {code >= 3 ? vdd : 0}
-XS3   d3p   g3    d3n   0     sg13_lv_nmos w=8u l=0.13u ng=2
-XS2   d2p   g2    d2n   0     sg13_lv_nmos w=8u l=0.13u ng=2
-XS1   d1p   g1    d1n   0     sg13_lv_nmos w=8u l=0.13u ng=2
+XS3   d3p   g3    d3n   0     sg13_lv_nmos w=12u l=0.13u ng=4
+XS2   d2p   g2    d2n   0     sg13_lv_nmos w=20u l=0.13u ng=4
+XS1   d1p   g1    d1n   0     sg13_lv_nmos w=24u l=0.13u ng=8
 
 * ----------------------------------------------------------------------------
 * device under test and loads
@@ -76,7 +76,7 @@ IYN   0     vyn   dc 0 ac {-iy}
 * replica of one averager half, measured for the ro ratio
 * Keep its geometry equal to XRAP in the amplifier.
 VRR   rr    0     0.1
-XRR   rr    0     0     rppd w=1u l=110u b=0
+XRR   rr    0     0     rppd w=1u l=170u b=0
 
 .control
 set num_threads=1
