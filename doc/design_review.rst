@@ -116,6 +116,100 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - Current-limited source and sink steered onto SQ2's coupling nodes only
        outside a 0.2 V window, so nothing flows at idle.
      - Row rearm, where a second regeneration reads negative.
+   * - R14
+     - The first circuit's loop figure at code 0 spread 18 to 1 over the
+       corners. Its amplifier had a cross-coupled load whose negative
+       conductance followed the PMOS gm, and its squarers ran in strong
+       inversion on bare rppd, so every code fired at ss_cold.
+     - serious
+     - Every gain is a ratio. The amplifier is a 5T stage on an rppd averager
+       with split degeneration, and the squarers run near weak inversion from
+       the constant-gm reference.
+     - ``make blocks`` at three corners and its spread table. Rows quiet and
+       threshold at every corner, project row trim_margin.
+   * - R15
+     - The integrator's time constant came from the amplifier's Miller
+       capacitance and ran from 4.1 to 11 ns over the corners.
+     - serious
+     - Explicit cap_cmim integrating capacitors at DP and DN with the rppd
+       halves set tau.
+     - ``make blocks`` prints tau at three corners. Row threshold at ss_cold.
+   * - R16
+     - A trim range of 3.3 to 4.2 cannot hold an 18 to 1 spread, and with no
+       margin each mismatch sample lands at a range end.
+     - serious
+     - A range of at least 5 in steps of 8 to 14%, and the trimmed code
+       within 2 to 13 at every corner and sample.
+     - Project rows trim_range, trim_monotonic, trim_margin and
+       trim_margin_mismatch.
+   * - R17
+     - RST shorted DP - DN and VY, so the offset at DP - DN stepped onto U at
+       release and a sample with a few mV of offset fired at every code.
+     - serious
+     - RST clamps only SQ2's four gates to VB2, which opens the loop. DP - DN
+       and VY keep their offset-cancelled idle.
+     - Row quiet_mismatch. The loop-gain bench prints DP - DN's idle offset
+       in each sample.
+   * - R18
+     - SQ2's device mismatch adds a linear loop gain of 2 dVT / U*. With
+       6 um2 devices and U* near 29 mV it moved the trim by about three codes
+       a sigma.
+     - serious
+     - SQ2's signal devices are 24 um2 each and U* is 50 mV or more at code 8.
+     - Project row sq2_symmetry, the linear loop gain in ten mismatch samples.
+   * - R19
+     - SQ2 squares a high-passed VY, so under a long input VY slid back below
+       the slicer threshold and the loop regenerated again. OUT chattered
+       under a 1 us burst and the cold start cycled at ss_cold.
+     - serious
+     - SQ2's gates are clamped while OUT is high, and the slicer falls near
+       +0.1 V instead of +0.3 V.
+     - ``make long-burst`` at three corners (edge count and the following
+       burst). Bench cold_start at every corner.
+   * - R20
+     - Devices are silent in a transient, and the loop's own noise at DP - DN
+       is larger than what the input noise puts there, so the trim's back-off
+       was sized on too little fluctuation.
+     - serious
+     - A .noise estimate at DP - DN with the loop open, injected as a seeded
+       baseband record in a quiet probe at the trimmed code.
+     - ``make device-noise`` at three corners.
+   * - R21
+     - Fifteen 10% steps give only 4.2 to 1, and switches at the amplifier's
+       output level are in subthreshold at ss_cold.
+     - serious
+     - Steps of 8 to 14% over at least 5 to 1. The MSB switches short
+       segments of a degeneration ladder near 0.3 V, with full gate drive.
+     - Project rows trim_range, trim_monotonic and trim_margin.
+   * - R22
+     - A weak-inversion SQ2 gives at most R times its tail current, so the
+       loop's upper state can lie below the slicer's threshold.
+     - serious
+     - SQ2's full-scale output is printed and held above what carries VY
+       past 0.6 V.
+     - The loop-gain bench prints SQ2's full scale and the VY it gives. Row
+       detect.
+   * - R23
+     - SQ2's reference gates sat on a fixed bias while its signal gates
+       followed VY's common mode, so a common-mode step acted as a signal.
+     - serious
+     - The reference gate node GR is coupled from VY's common mode through a
+       matched capacitor and resistor, and the clamp holds all four gates.
+     - Row ready after the guaranteed power-down. ``make supply-step``.
+   * - R24
+     - Five benches repeat the trim search over three corners and ten
+       samples, which passes the CPU budget of a 2-core machine.
+     - serious
+     - A measured CPU table within 150 CPU-minutes, and CI prints its CPU
+       time beside its wall time.
+     - The CPU and wall time that .ci/run prints, and doc/cpu_budget.rst.
+   * - R25
+     - A 1 us burst of about 16 mV holds VY just under the falling level, so
+       OUT can fall inside the burst and fire again.
+     - moderate
+     - One edge is required for 40 mV bursts only. The 16 mV case is recorded
+       with its edge count.
+     - ``make long-burst`` records the edge count of a 1 us burst of 16 mV.
    * - S1
      - The RC only high-passed VY into SQ2 and put no leak on VY, so the loop
        did not integrate and its budgets described another circuit.
