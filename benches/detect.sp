@@ -3,7 +3,7 @@ kansrd detect at code 8, no noise
 * detect.sp  40 mV burst at the untrimmed code
 * ----------------------------------------------------------------------------
 .include $ROOT/circuits/kansrd.sp
-.option klu
+.option klu method=trap
 
 VDD   VDD  0    {vdd}
 XDUT  INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD 0 kansrd
@@ -38,7 +38,7 @@ RSN   SN   INN  50
 .control
 set num_threads=1
 save v(out) v(vdd)
-tran 10p 50n 0 10p
+tran 20p 50n 0 20p
 let half = v(vdd)[0]/2
 meas tran rise_s when v(out)=$&half rise=1 td=11.05n
 let detect_ns = (rise_s - 15n)*1e9

@@ -20,11 +20,11 @@ XMTN  SN    VBN   VSS   VSS  sg13_lv_nmos w=21u l=0.5u ng=21  $ 21 units, 188 uA
 * feeds its own side, so no DC crosses the chain and the switches see SP and SN
 * (0.22 to 0.45 V) with full gate drive.
 XRFP  SP    D1P   VSS        rppd w=1u l=0.6u b=0             $ Rf, short so that code 3 reaches B of 9.8
-XR1P  D1P   D2P   VSS        rppd w=1u l=1.12u b=0            $ code 2 step, x1.21
-XR2P  D2P   D3P   VSS        rppd w=1u l=1.57u b=0            $ code 1 step, x1.21
-XR3   D3P   D3N   VSS        rppd w=1u l=5.2u b=0             $ code 0 step, x1.21, both halves in one
-XR2N  D3N   D2N   VSS        rppd w=1u l=1.57u b=0            $ code 1 step, x1.21
-XR1N  D2N   D1N   VSS        rppd w=1u l=1.12u b=0            $ code 2 step, x1.21
+XR1P  D1P   D2P   VSS        rppd w=1u l=1.38u b=0            $ code 2 step, x1.245
+XR2P  D2P   D3P   VSS        rppd w=1u l=1.98u b=0            $ code 1 step, x1.245
+XR3   D3P   D3N   VSS        rppd w=1u l=6.7u b=0             $ code 0 step, x1.245, both halves in one
+XR2N  D3N   D2N   VSS        rppd w=1u l=1.98u b=0            $ code 1 step, x1.245
+XR1N  D2N   D1N   VSS        rppd w=1u l=1.38u b=0            $ code 2 step, x1.245
 XRFN  D1N   SN    VSS        rppd w=1u l=0.6u b=0             $ Rf, short so that code 3 reaches B of 9.8
 
 * ----------------------------------------------------------------------------

@@ -38,7 +38,9 @@ REARM_GAP = 200 * NS
 LONG_BURST = 1000 * NS
 WEAK_PEAK = 16e-3
 PIN_OHMS = 200
-MAX_STEP = 10e-12
+# Trapezoidal steps of 20 ps gave the same detection time (within 0.3%) and
+# threshold as Gear steps of 10 ps at tt, in half the CPU time.
+MAX_STEP = 20e-12
 NOISE_LOW = 1e6
 NOISE_BAND = 30e6
 NOISE_HIGH = 1e9
@@ -106,7 +108,7 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, sta
         f".include {setup.header}",
         f".include {setup.netlist}",
         f".include {setup.top}",
-        ".option klu",
+        ".option klu method=trap",
         "VDD VDD 0 {vdd}",
         f"XDUT INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT {supply} 0 kansrd",
         "COUT OUT 0 20f",
