@@ -9,10 +9,10 @@
 * SQ1, squares VX
 * ----------------------------------------------------------------------------
 * signal pair on DN, reference pair on DP, so energy lifts DP - DN
-XQ1P   XN    VXP   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=7   $ 80 uA at tt, gm/I near 22
-XQ1N   XN    VXN   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=7   $ 80 uA at tt, gm/I near 22
-XQ1R1  XP    VXC   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=7   $ matches the signal pair
-XQ1R2  XP    VXC   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=7   $ matches the signal pair
+XQ1P   XN    VXP   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=8   $ 80 uA at tt, gm/I near 22
+XQ1N   XN    VXN   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=8   $ 80 uA at tt, gm/I near 22
+XQ1R1  XP    VXC   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=8   $ matches the signal pair
+XQ1R2  XP    VXC   S1    VSS  sg13_lv_nmos w=56u   l=0.13u ng=8   $ matches the signal pair
 XQ1T   S1    VBN   VSS   VSS  sg13_lv_nmos w=32u   l=0.5u  ng=16  $ 32 units, 320 uA
 
 * cascodes, shared with SQ2
