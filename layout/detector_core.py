@@ -22,44 +22,44 @@ MIRRORED = [("DP", "DN"), ("GP", "GN"), ("VYP", "VYN")]
 # Names drop the schematic's X. MOS: drain gate source bulk; rppd: two ends;
 # cmim: top plate, bottom plate.
 DEVICES = """
-Q1P    nmos  XN    VXP   S1    VSS   32u    0.13u  4
-Q1N    nmos  XN    VXN   S1    VSS   32u    0.13u  4
-Q1R1   nmos  XP    VXC   S1    VSS   32u    0.13u  4
-Q1R2   nmos  XP    VXC   S1    VSS   32u    0.13u  4
-Q1T    nmos  S1    VBN   VSS   VSS   28u    0.5u   14
-Q1CN   nmos  DN    VCAS  XN    VSS   96u    0.4u   16
-Q1CP   nmos  DP    VCAS  XP    VSS   96u    0.4u   16
-Q1D    nmos  VCAS  VCAS  S1    VSS   1u     2u     1
+Q1P    nmos  XN    VXP   S1    VSS   56u    0.13u  8
+Q1N    nmos  XN    VXN   S1    VSS   56u    0.13u  8
+Q1R1   nmos  XP    VXC   S1    VSS   56u    0.13u  8
+Q1R2   nmos  XP    VXC   S1    VSS   56u    0.13u  8
+Q1T    nmos  S1    VBN   VSS   VSS   32u    0.5u   16
+Q1CN   nmos  DN    VCAS  XN    VSS   144u   0.4u   24
+Q1CP   nmos  DP    VCAS  XP    VSS   144u   0.4u   24
+Q1D    nmos  VCAS  VCAS  S1    VSS   1.25u  2u     1
 Q1B    pmos  VCAS  VBP   VDD   VDD   1u     0.5u   1
 
-Q2P    nmos  XN    GP    S2    VSS   24u    1u     4
-Q2N    nmos  XN    GN    S2    VSS   24u    1u     4
-Q2R1   nmos  XP    GR    S2    VSS   24u    1u     4
-Q2R2   nmos  XP    GR    S2    VSS   24u    1u     4
-Q2AP   nmos  XN    S0P   S2    VSS   2.88u  1u     1
-Q2AN   nmos  XN    S0N   S2    VSS   2.88u  1u     1
-Q2AR1  nmos  XP    GR    S2    VSS   2.88u  1u     1
-Q2AR2  nmos  XP    GR    S2    VSS   2.88u  1u     1
-Q2BP   nmos  XN    S1P   S2    VSS   6u     1u     1
-Q2BN   nmos  XN    S1N   S2    VSS   6u     1u     1
-Q2BR1  nmos  XP    GR    S2    VSS   6u     1u     1
-Q2BR2  nmos  XP    GR    S2    VSS   6u     1u     1
-Q2WP   nmos  XP    VB2   S2    VSS   132u   1u     22
-Q2WN   nmos  XN    VB2   S2    VSS   132u   1u     22
-Q2T    nmos  S2    VBN   VSS   VSS   13u    0.5u   13
+Q2P    nmos  XN    GP    S2    VSS   48u    0.5u   8
+Q2N    nmos  XN    GN    S2    VSS   48u    0.5u   8
+Q2R1   nmos  XP    GR    S2    VSS   48u    0.5u   8
+Q2R2   nmos  XP    GR    S2    VSS   48u    0.5u   8
+Q2AP   nmos  XN    S0P   S2    VSS   5.76u  0.5u   1
+Q2AN   nmos  XN    S0N   S2    VSS   5.76u  0.5u   1
+Q2AR1  nmos  XP    GR    S2    VSS   5.76u  0.5u   1
+Q2AR2  nmos  XP    GR    S2    VSS   5.76u  0.5u   1
+Q2BP   nmos  XN    S1P   S2    VSS   12.48u 0.5u   2
+Q2BN   nmos  XN    S1N   S2    VSS   12.48u 0.5u   2
+Q2BR1  nmos  XP    GR    S2    VSS   12.48u 0.5u   2
+Q2BR2  nmos  XP    GR    S2    VSS   12.48u 0.5u   2
+Q2WP   nmos  XP    VB2   S2    VSS   504u   0.5u   84
+Q2WN   nmos  XN    VB2   S2    VSS   504u   0.5u   84
+Q2T    nmos  S2    VBN   VSS   VSS   8u     0.5u   8
 
 LFP    pmos  PCP   VBP   VDD   VDD   32u    0.5u   8
 LFN    pmos  PCN   VBP   VDD   VDD   32u    0.5u   8
 LCP    pmos  PCP   VCMG  VDD   VDD   24u    0.5u   6
 LCN    pmos  PCN   VCMG  VDD   VDD   24u    0.5u   6
-LKP    pmos  DP    VPC   PCP   VDD   128u   0.4u   32
-LKN    pmos  DN    VPC   PCN   VDD   128u   0.4u   32
-LKD    pmos  VPC   VPC   VDD   VDD   0.7u   0.5u   1
+LKP    pmos  DP    VPC   PCP   VDD   192u   0.4u   48
+LKN    pmos  DN    VPC   PCN   VDD   192u   0.4u   48
+LKD    pmos  VPC   VPC   VDD   VDD   1u     0.5u   1
 LKB    nmos  VPC   VBN   VSS   VSS   1u     0.5u   1
 RHP    rppd  DP    DM                1u     18u
 RHN    rppd  DN    DM                1u     18u
-CIP    cmim  DP    VSS               23u    23u
-CIN    cmim  DN    VSS               23u    23u
+CIP    cmim  DP    VSS               24.9u  24.9u
+CIN    cmim  DN    VSS               24.9u  24.9u
 
 MC1    nmos  NA    DM    SC    VSS   8u     0.5u   2
 MC2    nmos  VCMG  VREF  SC    VSS   8u     0.5u   2
@@ -67,18 +67,18 @@ MC3    pmos  VCMG  VCMG  VDD   VDD   8u     0.5u   2
 MC4    pmos  NA    NA    VDD   VDD   8u     0.5u   2
 MCT    nmos  SC    VBN   VSS   VSS   4u     0.5u   2
 MCU    pmos  VCMG  EN    VDD   VDD   0.5u   0.13u  1
-RR1    rppd  VDD   VREF              0.5u   77u
-RR2    rppd  VREF  RB                0.5u   163u
+RR1    rppd  VDD   VREF              0.5u   88.8u
+RR2    rppd  VREF  RB                0.5u   151.2u
 MRS    nmos  RB    EN    VSS   VSS   1u     0.13u  1
 CR     cmim  VREF  VSS               8u     8u
 
 MB1    pmos  VHI   VBP   VDD   VDD   8u     0.5u   4
 RB3    rppd  VHI   VB2               0.5u   9.5u
-MB2    nmos  VB2   VB2   RB2   VSS   121u   1u     22
+MB2    nmos  VB2   VB2   RB2   VSS   636u   0.5u   106
 RB0    rppd  RB2   VSS               0.5u   14u
 CB     cmim  VB2   VSS               12u    12u
 MB3    pmos  VLO   VBP   VDD   VDD   2u     0.5u   1
-MB4    nmos  VLO   VLO   VSS   VSS   30u    1u     6
+MB4    nmos  VLO   VLO   VSS   VSS   159u   0.5u   27
 CH     cmim  VHI   VSS               6u     6u
 CL     cmim  VLO   VSS               6u     6u
 
@@ -123,8 +123,7 @@ SPP    pmos  GP    CLB   VB2   VDD   8u     0.13u  2
 SNN    nmos  GN    CL    VB2   VSS   4u     0.13u  1
 SNP    pmos  GN    CLB   VB2   VDD   8u     0.13u  2
 SRN    nmos  GR    CL    VB2   VSS   4u     0.13u  1
-SRP    pmos  GR    CLB   VB2   VDD   8u     0.13u  2
-"""
+SRP    pmos  GR    CLB   VB2   VDD   8u     0.13u  2"""
 
 # ----------------------------------------------------------------------------
 # Rows, bottom to top
@@ -155,7 +154,7 @@ ROWS = [
      dict(A="CIP", B="CIN", C="RHP", D="RHN")),
     ("cmfb",     False, "t xABBAx t xCx t",
      dict(A="MC1", B="MC2", C="MCT")),
-    ("pcascode", False, "t xABBA t ABBAx t C t",
+    ("pcascode", False, "t xAB t BA t AB t BAx t C t",
      dict(A="LKP", B="LKN", C="LKD")),
     ("load",     True,  "t xACBDDBCAx t xEFFEx t G t",
      dict(A="LFP", B="LFN", C="LCP", D="LCN", E="MC3", F="MC4", G="MCU")),
