@@ -15,7 +15,7 @@ Detector core layout
 The core is drawn by layout/detector_core.py through klayout.db with the
 kit's PCells (SG13_dev nmos, pmos, rppd, cmim, ptap1 and ntap1). ``make
 layout`` writes build/layout/detector_core.gds, which is never committed. The
-cell measures 166.4 um by 280.9 um (46,386 um², the figure
+cell measures 166.4 um by 292.9 um (48,382 um², the figure
 detector_core.area_um2). Its width is set by the five coupling capacitors of
 31.6 um side in one row.
 
@@ -104,6 +104,13 @@ and every other spine keeps six columns (3.6 um) from them. In each channel
 the pair takes the two lanes nearest the row, side by side and in alternating
 order from channel to channel, with one empty lane beyond them.
 
+The logic nets (CL, CLB, RST, OUT, NRM and EN) swing the full supply, so they
+are kept off the bias and signal nets. In every channel they take lanes of
+their own, beyond the analog lanes and one empty lane. Their spines keep ten
+columns (6 um) from any analog spine and 24 columns (14.4 um) from a matched
+spine. Between the logic nets themselves the usual single empty column is
+kept.
+
 3. Sign-off
 ===========
 
@@ -117,7 +124,7 @@ input pair. The schematic carries no estimated wire loads, because the drawn
 core takes its wiring from extraction.
 
 The results of ``signoff run signoff/detector_core.toml`` are given in the
-table below. The whole run takes 34 s of wall time and 91 s of CPU time.
+table below. The whole run takes 40 s of wall time and 87 s of CPU time.
 
 +---------------------+--------------------------------------------------------+
 | Check               | Result                                                 |
@@ -126,17 +133,17 @@ table below. The whole run takes 34 s of wall time and 91 s of CPU time.
 +---------------------+--------------------------------------------------------+
 | lvs                 | 95 devices and 23 ports match                          |
 +---------------------+--------------------------------------------------------+
-| pex                 | 1,402 fF of wiring                                     |
+| pex                 | 1,424 fF of wiring                                     |
 +---------------------+--------------------------------------------------------+
-| core_cmfb_stability | 72.14 deg at tt, 71.79 deg at ss_cold, 84.42 deg at    |
+| core_cmfb_stability | 73.15 deg at tt, 72.48 deg at ss_cold, 85.71 deg at    |
 |                     | ff_hot (extracted)                                     |
 +---------------------+--------------------------------------------------------+
 | cap_top_via_missing | caught by lvs                                          |
 +---------------------+--------------------------------------------------------+
 
 The same bench on the schematic gives 73.31, 72.48 and 86.05 deg. The drawn
-wiring adds 28 fF at VCMG, 14 fF at DM and 14 fF at NA, and costs between 0.7
-and 1.6 deg. The cascoded load leaves the CMFB loop with margin above the
+wiring adds 29 fF at VCMG, 13 fF at DM and 13 fF at NA, and costs at most
+0.34 deg. The cascoded load leaves the CMFB loop with margin above the
 architecture's budget of 60 deg at every corner.
 
 Extracted wiring on the matched nets is listed below. It is wiring alone,
@@ -146,12 +153,36 @@ without the devices' own capacitance. Each difference within a pair is about
 +------------+-----------+-----------+----------------------+
 | Pair       | Positive  | Negative  | Between the pair     |
 +============+===========+===========+======================+
-| DP, DN     | 55.6 fF   | 53.9 fF   | 6.8 fF               |
+| DP, DN     | 55.6 fF   | 53.8 fF   | 6.8 fF               |
 +------------+-----------+-----------+----------------------+
-| GP, GN     | 61.2 fF   | 64.1 fF   | 6.5 fF               |
+| GP, GN     | 61.9 fF   | 64.7 fF   | 6.5 fF               |
 +------------+-----------+-----------+----------------------+
 | VYP, VYN   | 10.8 fF   | 10.9 fF   | 0 fF                 |
 +------------+-----------+-----------+----------------------+
+| XP, XN     | 87.3 fF   | 81.3 fF   | 14.9 fF              |
++------------+-----------+-----------+----------------------+
+
+XP and XN, the sources of SQ1's cascodes, are low-impedance nodes without a
+capacitor. The extracted run with the couplings between XP, XN and the tail
+nodes S1, S2 removed gave the same waveforms as the full extraction.
+
+The zero-input run of the macro (no burst, no noise, RST high from 1 ns to
+11 ns, 45 ns at tt) must leave OUT low on the extracted core as on the
+schematic. Its results are given in the table below, with DP - DN at 3 ns
+(2 ns after RST rises) and the largest U after release.
+
++-----------+------+----------------+-----------------+------+
+| Core      | Code | DP - DN at     | Largest U after | OUT  |
+|           |      | 3 ns           | release         |      |
++===========+======+================+=================+======+
+| extracted | 8    | 1.9 mV         | 15.1 mV         | low  |
++-----------+------+----------------+-----------------+------+
+| extracted | 15   | 1.5 mV         | 20.9 mV         | low  |
++-----------+------+----------------+-----------------+------+
+| schematic | 8    | -1.1 mV        | 14.1 mV         | low  |
++-----------+------+----------------+-----------------+------+
+| schematic | 15   | -1.6 mV        | 21.8 mV         | low  |
++-----------+------+----------------+-----------------+------+
 
 4. Failure notes
 ================
@@ -195,3 +226,19 @@ and DP had short spines as neighbours. Extraction gave DP 60.3 fF against DN
 69.9 fF, and GP 69.0 fF against GN 75.5 fF. Other spines now keep six columns
 from a matched spine, and the pairs take the lanes nearest the row, which
 brought the pairs to the figures of section 3.
+
+4.6 Clamp drive coupled onto VBN
+--------------------------------
+With the extracted core the macro regenerated with no input at all. At code
+15, DP - DN rose 30 mV within 2 ns of RST's rising edge, and OUT rose 17 ns
+after release. The spine of CLB stood two columns from that of VBN for 120 um,
+and their lanes were neighbours for 40 um in the channel below the NMOS switch
+row, which gave 9.6 fF between them. Each edge of CLB moved VBN by 9 mV, every
+tail in the core followed, and GP and GN left VB2 by up to 9 mV under the
+clamp against 4 mV at GR. Removing that one capacitor from the extracted
+netlist made the run as quiet as the schematic's, and 9.6 fF added between VBN
+and CLB in the schematic made the schematic fire as well. With 3 fF the
+schematic still kicked DP - DN by 11 mV. The logic nets now take lanes of their
+own and keep their spines away from the analog ones (section 2). Extraction
+gives 1.3 fF between VBN and CLB, and the logic nets couple at most 0.4 fF
+onto GP or GN.

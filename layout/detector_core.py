@@ -16,6 +16,11 @@ PORTS = ("VXP VXN VXC VYP VYN VYC OUT RST EN DP DN GP GN GR VB2 "
 # spines of these pairs stand on mirrored columns
 MIRRORED = [("DP", "DN"), ("GP", "GN"), ("VYP", "VYN")]
 
+# Logic nets swing the full supply. They keep their own lanes and stand
+# well away from every analog spine, because 10 fF from CLB onto VBN was enough
+# to fire the loop with no input.
+DIGITAL = {"CL", "CLB", "RST", "OUT", "NRM", "EN"}
+
 # ----------------------------------------------------------------------------
 # Devices, as in the core's schematic
 # ----------------------------------------------------------------------------
@@ -167,21 +172,23 @@ ROWS = [
 # ----------------------------------------------------------------------------
 # Rules and pitches (um)
 # ----------------------------------------------------------------------------
-UNIT_GAP     = 0.60
-GROUP_GAP    = 1.50
-TAP_SIZE     = 1.00
-WIRE         = 0.26
-VIA          = 0.19
-VIA_END      = 0.145
-MIN_LENGTH   = 0.60
-LANE_PITCH   = 0.80
-CHANNEL_EDGE = 0.60
-SPINE_PITCH  = 0.60
-SPINE_CLEAR  = 1
-PAIR_CLEAR   = 6
-ROW_SPACE    = 1.20
-CAP_TAB      = 2.00
-TOP_VIA      = 0.42
+UNIT_GAP      = 0.60
+GROUP_GAP     = 1.50
+TAP_SIZE      = 1.00
+WIRE          = 0.26
+VIA           = 0.19
+VIA_END       = 0.145
+MIN_LENGTH    = 0.60
+LANE_PITCH    = 0.80
+CHANNEL_EDGE  = 0.60
+SPINE_PITCH   = 0.60
+SPINE_CLEAR   = 1
+PAIR_CLEAR    = 6
+DIGITAL_CLEAR = 10
+MATCH_CLEAR   = 24
+ROW_SPACE     = 1.20
+CAP_TAB       = 2.00
+TOP_VIA       = 0.42
 
 LAYERS = dict(
     Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), Metal1=(8, 0), Via1=(19, 0), Metal2=(10, 0),
@@ -428,7 +435,8 @@ def assign_lanes(spans, seen):
     Lane 0 is nearest the row. Matched pairs take the first lanes, side by
     side, so both members cross the same lanes on the way to their pins, and
     one empty lane keeps the other nets off the outer member. The order within
-    a pair alternates from channel to channel, counted in seen.
+    a pair alternates from channel to channel, counted in seen. Digital nets
+    are packed last, beyond one more empty lane.
     """
     lanes, ends = {}, []
     for pair in MIRRORED:
@@ -439,16 +447,25 @@ def assign_lanes(spans, seen):
                 ends.append(float("inf"))
     if ends:
         ends.append(float("inf"))
+
+    # left-edge packing, analog nets first
+    def pack(group, first):
+        for net, (left, right) in sorted(group.items(), key=lambda item: (item[1][0], item[0])):
+            for lane in range(first, len(ends)):
+                if left > ends[lane] + LANE_PITCH:
+                    ends[lane] = right
+                    lanes[net] = lane
+                    break
+            else:
+                lanes[net] = len(ends)
+                ends.append(right)
+
     others = {net: span for net, span in spans.items() if net not in lanes}
-    for net, (left, right) in sorted(others.items(), key=lambda item: (item[1][0], item[0])):
-        for lane, end in enumerate(ends):
-            if left > end + LANE_PITCH:
-                ends[lane] = right
-                lanes[net] = lane
-                break
-        else:
-            lanes[net] = len(ends)
-            ends.append(right)
+    pack({net: span for net, span in others.items() if net not in DIGITAL}, 0)
+    digital = {net: span for net, span in others.items() if net in DIGITAL}
+    if digital and ends:
+        ends.append(float("inf"))
+    pack(digital, len(ends))
     return lanes, len(ends)
 
 
@@ -461,7 +478,8 @@ def place_spines(channels, homes, nets, plates, width):
     columns are symmetric about the cell's centre, and each pair in MIRRORED
     takes a column and its mirror image together. Other spines keep
     PAIR_CLEAR columns from a matched spine, so that no lone neighbour adds
-    to one side of a pair.
+    to one side of a pair. Digital spines keep DIGITAL_CLEAR columns from
+    analog spines and MATCH_CLEAR from matched ones.
     """
     count = int(width / SPINE_PITCH) + 1
     offset = (width - (count - 1) * SPINE_PITCH) / 2
@@ -482,22 +500,26 @@ def place_spines(channels, homes, nets, plates, width):
             partner[first] = second
     matched = set(partner) | set(partner.values())
 
-    def clear(net):
-        return PAIR_CLEAR if net in matched else SPINE_CLEAR
+    def clear(net, other):
+        if (net in DIGITAL) != (other in DIGITAL):
+            return MATCH_CLEAR if {net, other} & matched else DIGITAL_CLEAR
+        if {net, other} & matched:
+            return PAIR_CLEAR
+        return SPINE_CLEAR
 
     def free(net, column):
         low, high = span(net)
         x = column_x[column]
         if any(low <= number <= high and abs(x - plate) < 2 * SPINE_PITCH for number, plate in plates):
             return False
-        for k in range(column - PAIR_CLEAR, column + PAIR_CLEAR + 1):
-            for other_low, other_high, other_clear in taken.get(k, []):
-                if abs(k - column) <= max(clear(net), other_clear) and low <= other_high and other_low <= high:
+        for k in range(column - MATCH_CLEAR, column + MATCH_CLEAR + 1):
+            for other, other_low, other_high in taken.get(k, []):
+                if abs(k - column) <= clear(net, other) and low <= other_high and other_low <= high:
                     return False
         return True
 
     def take(net, column):
-        taken.setdefault(column, []).append(span(net) + (clear(net),))
+        taken.setdefault(column, []).append((net,) + span(net))
         spine_x[net] = column_x[column]
 
     # pairs first, then the rest, longest spines first
