@@ -206,7 +206,8 @@ def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise, stat
             offset = float(line.split()[1].strip("{}"))
     if offset is None:
         raise BenchError(f"no operating point offset in {folder / 'run.log'}")
-    time, (out,) = measure.read_wrdata(folder / "wave.txt")
+    # a run that stops on OUT's rise can end at its first point
+    time, (out,) = measure.read_wrdata(folder / "wave.txt", min_rows=1 if stop_on_rise else 2)
     setup.last_log = text
     return time, out, offset
 

@@ -10,14 +10,14 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, columns=1):
+def read_wrdata(path, columns=1, min_rows=2):
     """Time and values from an ngspice wrdata file of `columns` vectors."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise MeasureError(f"{path}: expected {2 * columns} columns and two rows or more, "
+    if data.shape[0] < min_rows or data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: expected {2 * columns} columns and {min_rows} rows or more, "
                            f"got shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
@@ -70,6 +70,10 @@ def quiet_ns(time, out, vdd, release, length):
     """Reset release to the first transition of OUT, or the run's length."""
     if time[-1] < release + length - 1e-12:
         edge = first_transition(time, out, vdd / 2, after=release)
+        if edge is None and out[-1] > vdd / 2:
+            # OUT was already high where the run stopped, at the operating
+            # point or before release, so the probe fired at once
+            return max(0.0, (time[-1] - release) * 1e9)
         if edge is None:
             raise MeasureError(f"run ended at {time[-1] * 1e9:.3f} ns with no transition, "
                                f"before its length of {length * 1e9:.3f} ns")

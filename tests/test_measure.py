@@ -177,3 +177,31 @@ def test_raw_state_not_a_rawfile(tmp_path):
     path.write_text("time v(out)\n0 0\n")
     with pytest.raises(measure.MeasureError):
         measure.read_raw_state(path)
+
+
+def test_quiet_when_out_high_at_the_operating_point():
+    time = np.array([0.0])
+    out = np.array([VDD])
+    assert measure.quiet_ns(time, out, VDD, 11e-9, 120e-9) == 0.0
+
+
+def test_quiet_when_out_rose_before_release():
+    time = np.array([0.0, 2e-9, 4e-9])
+    out = np.array([0.0, 0.2, VDD])
+    assert measure.quiet_ns(time, out, VDD, 11e-9, 120e-9) == 0.0
+
+
+def test_quiet_run_ended_low_without_transition_fails():
+    time = np.array([0.0, 20e-9, 40e-9])
+    out = np.zeros(3)
+    with pytest.raises(measure.MeasureError):
+        measure.quiet_ns(time, out, VDD, 11e-9, 120e-9)
+
+
+def test_wrdata_single_row_only_where_allowed(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+    time, (out,) = measure.read_wrdata(path, min_rows=1)
+    assert out[0] == pytest.approx(1.2)
