@@ -38,7 +38,7 @@ RSN   SN   INN  50
 .control
 set num_threads=1
 save v(out) v(vdd)
-tran 20p 50n 0 20p
+tran 25p 50n 0 25p
 let half = v(vdd)[0]/2
 meas tran rise_s when v(out)=$&half rise=1 td=11.05n
 let detect_ns = (rise_s - 15n)*1e9

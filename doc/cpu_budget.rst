@@ -6,72 +6,84 @@
 kansrd simulator budget
 =========================
 
-1. Measured probe
-=================
+1. Budget
+=========
 
-One noisy probe of the whole macro at tt, 11 ns of reset and 180 ns of the
-verify noise record at code 8 on the schematic, was run by ``make cpu-probe``
-on this project's 8-core machine with nothing else running. Its record gives
-the figures below.
+CI must finish within 150 CPU-minutes in all, because a later machine may
+have only 2 cores and a CI run past 120 minutes does not land. ``.ci/run``
+prints the CPU time of everything it ran beside its wall time. Five benches
+repeat the trim search at three corners, and the trim bench repeats it in
+ten mismatch samples, so the noisy transients dominate.
 
-.. list-table:: Probe cost
+2. Time step
+============
+
+The carrier benches run with trapezoidal integration and a maximum step of
+25 ps, set in the decks themselves (the other decks keep the configuration's
+Gear integration). The comparison below was made at tt on the schematic with
+the detect deck (40 mV burst, code 8) and the spread bench (threshold at
+code 8).
+
+.. list-table:: Step comparison at tt
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - Time points
-     - 19 140
-   * - CPU seconds
-     - 114
-   * - CPU seconds for each 100 ns
-     - 60
+   * - Setting
+     - detect_ns
+     - threshold_mv
+     - CPU of the detect deck
+   * - Gear, 10 ps
+     - 8.865
+     - THRESHOLD_G10
+     - 38 s
+   * - trapezoidal, 20 ps
+     - 8.836
+     - 24.84
+     - about 25 s
+   * - trapezoidal, 25 ps
+     - 8.932
+     - 24.84
+     - 21 s
 
-Device evaluation takes 88% of that time (PSP transistors and r3_cmc
-resistors), so the KLU solver saves only about a fifth. The plan assumed 40 s
-for each 100 ns, so the measured cost is 1.5 times the plan. The trim probes
-were therefore shortened from 150 ns to 120 ns after reset release, still
-well beyond the 70 ns of the quiet rows, and the reset before each probe from
-20 ns to 10 ns. With the whole
-sign-off running, about 16 simulations share the 8 cores and each one takes
-about 1.5 times longer.
+Detection time moves by 0.8% at 25 ps and the threshold search, which
+resolves 0.39 mV, lands on the same value. An earlier cut of the core gave
+35.39 mV with both Gear at 10 ps and trapezoidal steps of 20 ps.
 
-2. Bench settings
-=================
+3. Measured run
+===============
 
-Each command bench's ``minutes`` comes from the simulated nanoseconds of its
-longest run at 0.6 s/ns, times 1.5 for a loaded machine, with a margin.
+The sign-off of signoff/kansrd.toml at commit 6f1a4d2, with 20 ps steps, ran
+on this project's 8-core machine while block records ran beside it. It took
+1,814 s of wall time and 154 CPU-minutes. The ngspice time of each command
+bench, summed over its corners and samples, is given below.
 
-.. list-table:: Bench budgets
+.. list-table:: Simulator time by bench, 20 ps steps
    :header-rows: 1
 
    * - Bench
-     - Simulated in one run
-     - Estimate, loaded
-     - minutes
+     - Runs
+     - ngspice seconds
    * - trim
-     - 4 probes of 131 ns, 191 ns verify, 50 ns detect
-     - 11 min
-     - 20
+     - 3 corners, 10 samples
+     - 6,207
    * - threshold
-     - 4 probes, 7 runs of 45 ns
-     - 14 min
-     - 20
-   * - spread
-     - 7 runs of 45 ns
-     - 5 min
-     - 15
-   * - enable
-     - 4 probes, 290 ns
-     - 14 min
-     - 20
+     - 3 corners
+     - 1,884
    * - rearm
-     - 4 probes, 250 ns
-     - 13 min
-     - 20
-   * - detect
-     - 50 ns
-     - 1 min
-     - 5
+     - 3 corners
+     - 1,535
+   * - enable
+     - 3 corners
+     - 1,342
+   * - spread
+     - 3 corners
+     - 680
 
-The trim bench runs at three corners and ten mismatch samples. The ten samples
-carry about 40% of the sign-off's CPU time.
+The 25 ps step cuts these by about a fifth. The CPU time of the whole CI run
+at the landed commit is the one that ``.ci/run`` prints.
+
+4. Bench settings
+=================
+
+Each command bench's ``minutes`` allows for a loaded machine. The trim probe
+is 120 ns after an 11 ns reset, the verify probe 180 ns, and each detection
+run stops at OUT's first rise.

@@ -228,3 +228,53 @@ DP - DN from 1 to 30 MHz, three times the architecture's hand estimate, with
 new core, schematic). Injected as a white current of 41 pA/rtHz in the quiet
 probe at the trimmed code 14, it fired the loop 91 ns after release. The
 device-noise records at three corners give the back-off that holds.
+
+1.20 No detection after the guaranteed power-down
+-------------------------------------------------
+The enable bench now holds EN low for 1 ms with large steps and then enables
+with noise and the burst 50 ns later (two runs, the second starting from the
+first's last state). In the sign-off run at commit 6f1a4d2 (schematic) OUT
+never rose at any corner. While powered down VB2, GP, GN and GR discharge to
+0 V and VYP and VYN rise to VDD. At enable the replica's 40 uA recharges
+about 7.5 pF of coupling capacitance at 5 mV/ns, so VB2 is at 0.23 V instead
+of 0.51 V when RST is released 25 ns after EN, and VY's common mode then
+falls from VDD through the coupling capacitors and drags GP and GN 0.45 V
+below ground at tt. SQ2 is off until the coupling nodes recover with
+tau_c. The coupling nodes and VY's common mode need a precharge that holds
+them near their on-state voltages through power-down, or a low-impedance
+drive of VB2 while RST is high. This is open and listed in signoff/pending.
+
+1.21 Trim at the range end at ff_hot
+------------------------------------
+In the sign-off run at commit 6f1a4d2 (schematic) the trim lands at code 8
+at tt and code 6 at ss_cold, but code 15 is still quiet at ff_hot and the
+trim returns 14. The loop figure at code 0 is 1.07 at tt, 1.11 at ss_cold
+and 0.65 at ff_hot. The threshold after trim is 23.7 to 33.8 mV and every
+quiet and detect row holds at ff_hot, so only the project row trim_margin
+fails there. Closing it needs about 1.5 times more loop gain at ff_hot
+against ss_cold, most of which is g, k and B falling with temperature in
+weak inversion. This is open.
+
+1.22 Offset at DP - DN in the mismatch samples
+----------------------------------------------
+The loop-gain bench in the ten mismatch samples (sign-off run at commit
+6f1a4d2, schematic) reads DP - DN idle offsets of -62 to +72 mV, mostly from
+SQ1's 56 um by 0.13 um devices in weak inversion. The amplifier's offset loop
+corrects about 25 mV referred to DP - DN, so in sample 4 VY stays high at the
+operating point and OUT is high before any probe. The samples that trim to
+code 11 or 14 also fire on the verify record within 55 ns, so the one-code
+back-off does not hold there. Longer SQ1 devices would cut the offset but
+load VX and lower A, and a wider offset range costs the amplifier's
+correction devices headroom. This is open.
+
+1.23 Rearm after a long burst at ss_cold
+----------------------------------------
+``make long-burst`` (schematic, 25 ps steps) gives one rising edge of OUT for
+the 1 us burst of 40 mV at every corner, so the clamp on OUT and the slicer's
+hysteresis stop the chatter. The 40 mV burst 200 ns after the long burst's
+end is detected in 9.3 ns at tt and 7.5 ns at ff_hot. At ss_cold OUT falls
+78 ns after the long burst ends and the second burst, 122 ns after that fall,
+is not detected within 35 ns. When the clamp lets go, U restarts from zero
+while VY is still decaying from the slicer's falling level, so U goes negative
+by up to kappa times 0.08 V and the loop's linear gain stays negative until
+that offset decays with tau_c (about 120 ns at ss_cold). This is open.

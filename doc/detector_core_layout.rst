@@ -15,7 +15,7 @@ Detector core layout
 The core is drawn by layout/detector_core.py through klayout.db with the
 kit's PCells (SG13_dev nmos, pmos, rppd, cmim, ptap1 and ntap1). ``make
 layout`` writes build/layout/detector_core.gds, which is never committed. The
-cell measures 166.4 um by 292.9 um (48,382 um², the figure
+cell measures 263.7 um by 293.2 um (76,754 um², the figure
 detector_core.area_um2). Its width is set by the five coupling capacitors of
 31.6 um side in one row.
 
@@ -124,7 +124,8 @@ input pair. The schematic carries no estimated wire loads, because the drawn
 core takes its wiring from extraction.
 
 The results of ``signoff run signoff/detector_core.toml`` are given in the
-table below. The whole run takes 40 s of wall time and 87 s of CPU time.
+table below, from the run of the retuned core's drawing. The whole run takes
+about 1.5 minutes of wall time.
 
 +---------------------+--------------------------------------------------------+
 | Check               | Result                                                 |
@@ -133,33 +134,32 @@ table below. The whole run takes 40 s of wall time and 87 s of CPU time.
 +---------------------+--------------------------------------------------------+
 | lvs                 | 95 devices and 23 ports match                          |
 +---------------------+--------------------------------------------------------+
-| pex                 | 1,424 fF of wiring                                     |
+| pex                 | 1,907 fF of wiring                                     |
 +---------------------+--------------------------------------------------------+
-| core_cmfb_stability | 73.15 deg at tt, 72.48 deg at ss_cold, 85.71 deg at    |
+| core_cmfb_stability | 72.76 deg at tt, 76.27 deg at ss_cold, 73.68 deg at    |
 |                     | ff_hot (extracted)                                     |
 +---------------------+--------------------------------------------------------+
 | cap_top_via_missing | caught by lvs                                          |
 +---------------------+--------------------------------------------------------+
 
-The same bench on the schematic gives 73.31, 72.48 and 86.05 deg. The drawn
-wiring adds 29 fF at VCMG, 13 fF at DM and 13 fF at NA, and costs at most
-0.34 deg. The cascoded load leaves the CMFB loop with margin above the
+The same bench on the schematic of the earlier sizes gave 73.31, 72.48 and
+86.05 deg, and the drawn wiring cost at most 1.6 deg there. The cascoded load leaves the CMFB loop with margin above the
 architecture's budget of 60 deg at every corner.
 
 Extracted wiring on the matched nets is listed below. It is wiring alone,
-without the devices' own capacitance. Each difference within a pair is about
-0.2% of the capacitor on its node (0.79 pF at DP and DN, 1.5 pF at GP and GN).
+without the devices' own capacitance. Each difference within a pair is under
+0.3% of the capacitor on its node (0.92 pF at DP and DN, 1.5 pF at GP and GN).
 
 +------------+-----------+-----------+----------------------+
 | Pair       | Positive  | Negative  | Between the pair     |
 +============+===========+===========+======================+
-| DP, DN     | 55.6 fF   | 53.8 fF   | 6.8 fF               |
+| DP, DN     | 77.0 fF   | 74.3 fF   | 10.2 fF              |
 +------------+-----------+-----------+----------------------+
-| GP, GN     | 61.9 fF   | 64.7 fF   | 6.5 fF               |
+| GP, GN     | 63.9 fF   | 66.6 fF   | 7.3 fF               |
 +------------+-----------+-----------+----------------------+
 | VYP, VYN   | 10.8 fF   | 10.9 fF   | 0 fF                 |
 +------------+-----------+-----------+----------------------+
-| XP, XN     | 87.3 fF   | 81.3 fF   | 14.9 fF              |
+| XP, XN     | 177.4 fF  | 170.8 fF  | 21.1 fF              |
 +------------+-----------+-----------+----------------------+
 
 XP and XN, the sources of SQ1's cascodes, are low-impedance nodes without a

@@ -15,29 +15,37 @@ super-regenerative UWB transceiver for 3-5 GHz low-rate sensor networks*
 ## 1 Design
 
 ```
- INP,INN                                     +---- SQ2 <- [C, R to replica] <- VY
-    |                                        |      [discharge window source/sink]
- [AC couple]-[input pair]-VX-[SQ1]-(shared load, CMFB, 9k||C)-[amplifier]-VYP,VYN-+-[slicer]-OUT
-                                                                  ^               |
-                                             offset gm-C, hold C -+---------------+
- [bias: const-gm, start-up, precharge, EN]   [trim] <- TRIM[3:0]  (amplifier mirror segments, SQ2 slices)
+ INP,INN                                          +-- SQ2 <- [Cc, Rb to VB2] <- VY
+    |                                             |   GR <- [Cc, Rb] <- VYC
+ [AC couple]-[input pair]-VX-[SQ1]-(shared load, CMFB, R || C)-[5T amplifier]-VYP,VYN-+-[slicer]-OUT
+                                                            ^                        |
+                                       offset gm-C, hold C -+------------------------+
+ [bias: const-gm, start-up, precharge, EN]   [trim] <- TRIM[3:0] (degeneration ladder, SQ2 slices)
 ```
 
 The input pair amplifies the input to VX. SQ1 squares VX and SQ2 squares the
-coupled copy of VY (U = GP − GN). Both squarers sum their currents in one
-shared PMOS load, whose rppd halves and node capacitance form the integrator
-(tau 4.1 ns at ff_hot, 6.5 ns at tt and 11 ns at ss_cold in the loop-gain bench of the CI run, schematic). The amplifier turns the load's voltage into the
-differential VY, and SQ2's AC coupling (18 ns) closes the positive loop. The
-slicer compares VYP with VYN against a built-in threshold of about +0.3 V.
+coupled copy of VY (U = GP − GN), both cascoded into one shared PMOS load.
+Its rppd halves and explicit cap_cmim integrating capacitors set the loop's
+time constant (3.8 to 5.7 ns over the corners). A five-transistor amplifier
+on an rppd averager turns DP − DN into VY, and SQ2's coupling capacitors and
+66 kohm resistors close the loop. SQ2's reference gates GR follow VY's common
+mode through a matched capacitor and resistor. RST, or OUT once it is high,
+clamps GP, GN and GR to their bias, which opens the loop without touching
+DP − DN or VY. The slicer rises at VY ≈ +0.3 V and falls at VY ≈ +0.1 V.
+
+The trim acts on ratios only. The two MSBs short segments of the amplifier's
+degeneration ladder, and the two LSBs switch SQ2 slices between U and the
+reference gate, so the loop figure steps by 9 to 14.5% over a range of 5.1 to
+5.3.
 
 | Cell | Contents |
 |---|---|
 | input_pair | cap_cmim coupling, rppd gate bias, NMOS pair with rppd loads |
-| detector_core | SQ1, SQ2 with trim slices, shared load with CMFB, coupling RC, discharge window, reset switches |
-| amplifier | cross-coupled mirror stage on an rppd averager, gain-trim segments, offset gm-C loop with hold capacitor, reset switch |
-| slicer | two-path comparator with a built-in threshold, inverter buffer |
+| detector_core | SQ1, SQ2 with trim slices and ballast, cascodes, shared load with CMFB, RC integrator, coupling RC with GR, discharge window, clamp logic |
+| amplifier | 5T stage on an rppd averager, split degeneration ladder, offset gm-C loop with hold capacitor |
+| slicer | two-path comparator with a built-in threshold and hysteresis, inverter buffer |
 | bias | constant-gm reference with start-up, EN power-down and gate precharge |
-| trim_dac | pin buffers and the SQ2 slice switches |
+| trim_dac | pin buffers, MSB decode and ladder switches, SQ2 slice switches |
 
 The pins are listed below.
 
@@ -46,52 +54,60 @@ The pins are listed below.
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) and ground |
 | INP, INN | input | RF input from the LNA, AC-coupled inside the macro |
 | EN | input | high: on. Low: powered down, OUT low, offset capacitor held |
-| RST | input | high: VY, the squarer outputs and SQ2's coupling nodes equalized |
+| RST | input | high: SQ2's four gates clamped to their bias, which opens the loop |
 | TRIM[3:0] | input | loop-gain code, 0 least and 15 most sensitive |
 | OUT | output | OOK bit, CMOS levels, drives 20 fF |
 
+The detector core is drawn by layout/detector_core.py and signed off on its
+own (doc/detector_core_layout.rst). Its configuration,
+signoff/detector_core.toml, passes DRC, LVS and the CMFB row on the extracted
+core. The macro's benches still simulate the core's schematic, for the
+reasons in doc/design_notes.rst (note 1.18).
+
 ## 2 Results
 
-Every figure below comes from the sign-off run of `bash .ci/run` at commit
-86fe777 (a later run at 680ce89 gave the same figures), on the schematic
-netlists with estimated wire loads and no extracted layout, at the three
-corners of the specification (tt; ss at 1.08 V and -20 C with the high
-passives; ff at 1.32 V and 85 C with the low passives). Ranges are best and
-worst over the corners. Rows marked open are on the list in signoff/pending.
+Every figure below comes from `signoff run signoff/kansrd.toml` at commit
+6f1a4d2 (trapezoidal steps of 20 ps; CI now runs 25 ps, doc/cpu_budget.rst),
+on the schematic netlists with estimated wire loads between the blocks and no
+extracted layout, at the three corners of the specification (tt; ss at
+1.08 V and -20 C with the high passives; ff at 1.32 V and 85 C with the low
+passives). Values are given as tt / ss_cold / ff_hot. Rows marked open are
+on the list in signoff/pending.
 
 | Row | Limit | Schematic figure | Status |
 |---|---|---|---|
-| detect_typical, 40 mV burst at code 8, tt | 0 to 30 ns | 6.28 ns | met |
-| detect, 40 mV burst after trim | 0 to 30 ns | 6.5 to 10.0 ns | met on the schematic, core not yet drawn |
-| quiet, noise alone after trim | at least 70 ns | 23.5 ns at ss_cold, 180 ns at tt and ff_hot | open |
-| quiet_mismatch, ten samples at tt | at least 70 ns | 10.8 ns, five samples under 70 ns | open |
-| threshold after trim | 20 to 40 mV | 18.2 mV at ss_cold, 29.9 mV at ff_hot | open |
-| threshold_low (stretch) | at most 25 mV | 29.9 mV at ff_hot | missed |
-| threshold_untrimmed, code 8 (reported) | none | 13.5 to 45.2 mV | reported |
-| input_noise | at most 300 uV | 92 to 122 uV | met |
-| ready, burst 50 ns after enable | 0 to 30 ns | 5.2 to 9.6 ns | met |
-| cold_start (reported) | none | not measured at ss_cold, where the loop cycles | reported |
-| rearm, second burst 200 ns later | 0 to 30 ns | 5.7 to 13.9 ns | met |
-| supply_current, tt | at most 5 mA | 1.93 mA | met |
-| powerdown_current, ff_hot (stretch) | at most 2 uA | 2.56 uA | missed |
-| cmfb_stability | at least 45 deg | 47.7 to 65.3 deg | met |
-| offset_loop_stability | at least 45 deg | 71.6 to 82.1 deg | met |
-| bias_startup | 10 to 40 uA | 13.3 to 28.3 uA | met |
+| detect_typical, 40 mV burst at code 8, tt | 0 to 30 ns | 8.84 ns | met |
+| detect, 40 mV burst after trim | 0 to 30 ns | 8.84 / 17.9 / 7.59 ns | met on the schematic |
+| quiet, noise alone after trim | at least 70 ns | 180 / 180 / 180 ns | met |
+| quiet_mismatch, ten samples at tt | at least 70 ns | 30.8 ns, five samples under 70 ns | open |
+| threshold after trim | 20 to 40 mV | 24.8 / 33.8 / 23.7 mV | met |
+| threshold_low (stretch) | at most 25 mV | 33.8 mV at ss_cold | missed |
+| threshold_untrimmed, code 8 (reported) | none | 24.8 / 27.2 / 29.5 mV | reported |
+| input_noise | at most 300 uV | 105 / 92 / 122 uV | met |
+| ready, burst 50 ns after a 1 ms power-down | 0 to 30 ns | no detection | open |
+| cold_start (reported) | none | 356 us at ss_cold, not measured at tt and ff_hot | reported |
+| rearm, second burst 200 ns later | 0 to 30 ns | 7.30 / 15.0 / 6.50 ns | met |
+| supply_current, tt | at most 5 mA | 2.28 mA | met |
+| powerdown_current, ff_hot (stretch) | at most 2 uA | 15.8 uA | missed |
+| cmfb_stability | at least 45 deg | 73.0 / 76.5 / 74.1 deg | met |
+| offset_loop_stability | at least 45 deg | 89.3 / 89.5 / 89.4 deg | met |
+| bias_startup | 10 to 40 uA | 19.3 / 13.3 / 28.3 uA | met |
 | model_agreement | at most 15% | no model yet | open |
 
-The project adds three rows of its own, from the loop-gain bench.
+The project adds rows of its own, from the loop-gain and trim benches.
 
 | Row | Limit | Schematic figure | Status |
 |---|---|---|---|
-| trim_monotonic, smallest step of the loop figure | at least 3% | 3.5% | met |
-| trim_range, code 15 over code 0 | at least 3.5 | 3.27 at ff_hot | open |
-| sq2_symmetry, SQ2 for +U against -U | at most 10% | below 0.001% | met |
+| trim_monotonic, smallest step of the loop figure | at least 3% | 9.0 / 8.8 / 9.1% | met |
+| trim_range, code 15 over code 0 | at least 5 | 5.30 / 5.06 / 5.30 | met |
+| trim_margin, trimmed code | 2 to 13 | 8 / 6 / 14 | open |
+| trim_margin_mismatch, ten samples | 2 to 13 | 4 to 14, one sample with OUT high at idle | open |
+| sq2_symmetry, SQ2's linear loop gain, ten samples | at most 0.1 | 0.006 to 0.082 | met |
 
-The untrimmed loop figure spreads about 18 to 1 over the corners, far beyond
-the trim range, so the trim ends at code 0 at ss_cold and at the range end at
-ff_hot. Closing the corners and mismatch is the next step of the design. The
-whole CI run at 680ce89 took 1594 s of wall time on this project's 8-core
-machine.
+The loop figure at code 0 is 1.07 / 1.11 / 0.65, a spread of 1.71, and U* at
+code 8 is 58 / 54 / 72 mV (``make blocks``, doc/records/blocks_spread.txt).
+The drawn core alone passes DRC, LVS and core_cmfb_stability (72.8 / 76.3 /
+73.7 deg, extracted) in signoff/detector_core.toml.
 
 ## 3 Use
 
@@ -99,31 +115,38 @@ Two commands do everything on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages of requirements.txt, builds the Python package and runs the sign-off on every configuration in signoff/ |
+| `make` | installs the Python packages of requirements.txt, builds the Python package and the core's layout, and runs the sign-off on every configuration in signoff/ |
 | `make test` | does the same set-up, then runs the pytest suite and the sign-off, as CI does |
 
 The project needs `signoff`, the sign-off command installed on the machine,
-together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
-whose last line is `SIGNOFF PASS` is signed off. A run that ends in
+together with ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only
+a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has every failing item on the list in signoff/pending, which
-CI prints.
+CI prints. `.ci/run` prints the CPU time of the whole run beside its wall
+time.
 
 Longer records run outside CI and are written to doc/records/ whether they
-pass or fail:
+pass or fail. Each runs at tt, ss_cold and ff_hot unless said.
 
 | Target | Record |
 |---|---|
-| `make blocks` | block gains A, B, G, k, tau and the loop figure at every trim code |
+| `make blocks` | block gains, time constant, U*, SQ2's full scale and the loop figure at every trim code, with the corner spread table |
+| `make long-burst` | edges of OUT under a 1 us burst of 40 mV, a 40 mV burst 200 ns after its end, and the edges of a 1 us burst of 16 mV |
+| `make device-noise` | .noise density at DP − DN with the loop open, and the quiet probe at the trimmed code with it injected |
+| `make supply-step` | noise alone at the trimmed code with a 20 mV supply step |
+| `make long-reset` | a 100 us reset before the quiet period and a burst, ten mismatch samples at tt |
+| `make crossings` | the block benches and the detect deck at slow and cold, fast and hot at 1.08 V, and passives against transistors |
 | `make cpu-probe` | time points and CPU seconds of one 180 ns noisy probe |
-| `make long-burst` | a 1 us burst, then a 40 mV burst 200 ns after its end |
+| `make layout` | the detector core's GDS under build/layout/ (set DETECTOR_CORE_PNG to write its picture) |
 
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top cell kansrd |
-| benches/ | ngspice decks of the sign-off rows; benches/blocks/ has the block benches |
+| layout/ | the klayout.db script of the detector core |
+| benches/ | ngspice decks of the sign-off rows; benches/blocks/ has the block benches and the records' configuration |
 | kansrd/ | stimulus, measurement, trim search and command benches (Python) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest suite; tests/faults/ holds planted faults |
-| doc/ | design review, design notes and records |
+| doc/ | design review, design notes, layout, CPU budget and records |
