@@ -214,11 +214,17 @@ hastened that regeneration. The schematic core settles from the same
 release. During the reset the extracted core's DP rose 30 mV above DN, and
 GP and GN stood up to 9 mV off VB2 while clamped. The loop-gain bench's DC
 gains agree within 3% between the two, so the difference lies in coupling
-capacitance. Its cause is not found yet. The extracted netlist also holds
-337 MOS instances against 73 in the schematic, because every finger group of
-the common-centroid rows is its own device, and this doubles the macro's
-simulation time. The macro's benches therefore run the core's schematic, and
-the drawn core is signed off on its own configuration.
+capacitance. Removing groups of coupling capacitors from the extracted netlist showed the
+cause: the clamp drive CLB ran two spine columns from the bias line VBN for
+about 120 um, and the 9.6 fF between them moved VBN by 9 mV at each RST edge,
+so every VBN-biased tail kicked the loop. The logic nets now have their own
+lanes and spines well away from the analog ones, VBN to CLB is 1.3 fF, and
+the macro with the extracted core stays quiet with no input at codes 8 and 15
+(doc/detector_core_layout.rst). The extracted netlist of the retuned core
+holds 647 MOS instances against 73 in the schematic, because every finger
+group of the common-centroid rows is its own device, which at least doubles
+the macro's simulation time. The macro's benches therefore still run the
+core's schematic, and the drawn core is signed off on its own configuration.
 
 1.19 Loop noise at DP - DN larger than estimated
 ------------------------------------------------
