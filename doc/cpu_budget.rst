@@ -33,7 +33,7 @@ code 8).
      - CPU of the detect deck
    * - Gear, 10 ps
      - 8.865
-     - THRESHOLD_G10
+     - 24.84
      - 38 s
    * - trapezoidal, 20 ps
      - 8.836
