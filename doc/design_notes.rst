@@ -284,3 +284,36 @@ is not detected within 35 ns. When the clamp lets go, U restarts from zero
 while VY is still decaying from the slicer's falling level, so U goes negative
 by up to kappa times 0.08 V and the loop's linear gain stays negative until
 that offset decays with tau_c (about 120 ns at ss_cold). This is open.
+
+1.24 Records of the retuned macro
+---------------------------------
+The records below were made by the make targets of the same name on the
+schematic netlists with 25 ps steps, and are committed in doc/records/ with
+their generator's header. Each of these figures is unmet and listed in
+signoff/pending.
+
+=================  ==========================================================
+Record             Result
+=================  ==========================================================
+device-noise       166 to 210 nV/rtHz at DP - DN with the loop open (.noise
+                   estimate). With it injected in the quiet probe, the
+                   trimmed code holds at ss_cold (back-off 1), but tt needs a
+                   back-off of 3 codes and ff_hot of 8 codes.
+supply-step        a 20 mV step of the supply 40 ns after reset release fires
+                   the loop about 5 ns later at ss_cold (quiet 47 ns) and at
+                   ff_hot (44 ns).
+long-reset         after a 100 us reset, 8 of the 10 mismatch samples fire
+                   within 70 ns (26 to 113 ns), against 5 of 10 after the
+                   trim bench's 10 ns reset.
+long-burst         one edge for the 1 us burst of 40 mV and for the 1 us
+                   burst of 16 mV at tt; the following burst is missed at
+                   ss_cold (note 1.23).
+crossings          the block benches and the detect deck run at every
+                   crossing, and the macro detects a 40 mV burst at code 8 in
+                   8.0 to 14.8 ns there.
+=================  ==========================================================
+
+The device noise and the supply step show that the loop sits closer to its
+edge than the input noise record alone reveals. The supply step reaches SQ2
+through the replica bias VB2 and the cascode bias, which GR's coupling from
+VY's common mode does not follow.
