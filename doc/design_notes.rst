@@ -306,7 +306,7 @@ long-reset         after a 100 us reset, 8 of the 10 mismatch samples fire
                    within 70 ns (26 to 113 ns), against 5 of 10 after the
                    trim bench's 10 ns reset.
 long-burst         one edge for the 1 us burst of 40 mV and for the 1 us
-                   burst of 16 mV at tt; the following burst is missed at
+                   burst of 16 mV at tt and ff_hot; the following burst is missed at
                    ss_cold (note 1.23).
 crossings          the block benches and the detect deck run at every
                    crossing, and the macro detects a 40 mV burst at code 8 in
