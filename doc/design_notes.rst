@@ -239,8 +239,8 @@ device-noise records at three corners give the back-off that holds.
 -------------------------------------------------
 The enable bench now holds EN low for 1 ms with large steps and then enables
 with noise and the burst 50 ns later (two runs, the second starting from the
-first's last state). In the sign-off run at commit 6f1a4d2 (schematic) OUT
-never rose at any corner. While powered down VB2, GP, GN and GR discharge to
+first's last state). In the sign-off runs at commits 6f1a4d2 and 7e13c86
+(schematic) OUT never rose at any corner. While powered down VB2, GP, GN and GR discharge to
 0 V and VYP and VYN rise to VDD. At enable the replica's 40 uA recharges
 about 7.5 pF of coupling capacitance at 5 mV/ns, so VB2 is at 0.23 V instead
 of 0.51 V when RST is released 25 ns after EN, and VY's common mode then
@@ -252,8 +252,8 @@ drive of VB2 while RST is high. This is open and listed in signoff/pending.
 
 1.21 Trim at the range end at ff_hot
 ------------------------------------
-In the sign-off run at commit 6f1a4d2 (schematic) the trim lands at code 8
-at tt and code 6 at ss_cold, but code 15 is still quiet at ff_hot and the
+In the sign-off run of CI at commit 7e13c86 (schematic) the trim lands at
+code 8 at tt and code 6 at ss_cold, but code 15 is still quiet at ff_hot and the
 trim returns 14. The loop figure at code 0 is 1.07 at tt, 1.11 at ss_cold
 and 0.65 at ff_hot. The threshold after trim is 23.7 to 33.8 mV and every
 quiet and detect row holds at ff_hot, so only the project row trim_margin
@@ -263,13 +263,15 @@ weak inversion. This is open.
 
 1.22 Offset at DP - DN in the mismatch samples
 ----------------------------------------------
-The loop-gain bench in the ten mismatch samples (sign-off run at commit
-6f1a4d2, schematic) reads DP - DN idle offsets of -62 to +72 mV, mostly from
-SQ1's 56 um by 0.13 um devices in weak inversion. The amplifier's offset loop
-corrects about 25 mV referred to DP - DN, so in sample 4 VY stays high at the
-operating point and OUT is high before any probe. The samples that trim to
-code 11 or 14 also fire on the verify record within 55 ns, so the one-code
-back-off does not hold there. Longer SQ1 devices would cut the offset but
+The loop-gain bench in the ten mismatch samples (sign-off run of CI at
+commit 7e13c86, schematic) reads DP - DN idle offsets of -62 to +72 mV,
+mostly from SQ1's 56 um by 0.13 um devices in weak inversion. The amplifier's
+offset loop corrects about 25 mV referred to DP - DN. In sample 4, with
+72 mV, the loop-gain bench's forced gates leave a range of 1.5 only, and in
+the sign-off run at commit 6f1a4d2 (20 ps steps) that sample's operating
+point held OUT high before any probe. The samples trim to codes 4 to 14, and
+those at code 11 and above fire on the verify record within 60 ns, so the
+one-code back-off does not hold there. Longer SQ1 devices would cut the offset but
 load VX and lower A, and a wider offset range costs the amplifier's
 correction devices headroom. This is open.
 
@@ -301,7 +303,8 @@ device-noise       166 to 210 nV/rtHz at DP - DN with the loop open (.noise
                    back-off of 3 codes and ff_hot of 8 codes.
 supply-step        a 20 mV step of the supply 40 ns after reset release fires
                    the loop about 5 ns later at ss_cold (quiet 47 ns) and at
-                   ff_hot (44 ns).
+                   ff_hot (44 ns). The tt run did not finish in 20
+                   CPU-minutes and was stopped, as its record shows.
 long-reset         after a 100 us reset, 8 of the 10 mismatch samples fire
                    within 70 ns (26 to 113 ns), against 5 of 10 after the
                    trim bench's 10 ns reset.

@@ -66,9 +66,9 @@ reasons in doc/design_notes.rst (note 1.18).
 
 ## 2 Results
 
-Every figure below comes from `signoff run signoff/kansrd.toml` at commit
-6f1a4d2 (trapezoidal steps of 20 ps; CI now runs 25 ps, doc/cpu_budget.rst),
-on the schematic netlists with estimated wire loads between the blocks and no
+Every figure below comes from the sign-off run of `bash .ci/run` on a clean
+clone of commit 7e13c86 (trapezoidal steps of 25 ps, doc/cpu_budget.rst), on
+the schematic netlists with estimated wire loads between the blocks and no
 extracted layout, at the three corners of the specification (tt; ss at
 1.08 V and -20 C with the high passives; ff at 1.32 V and 85 C with the low
 passives). Values are given as tt / ss_cold / ff_hot. Rows marked open are
@@ -76,17 +76,17 @@ on the list in signoff/pending.
 
 | Row | Limit | Schematic figure | Status |
 |---|---|---|---|
-| detect_typical, 40 mV burst at code 8, tt | 0 to 30 ns | 8.84 ns | met |
-| detect, 40 mV burst after trim | 0 to 30 ns | 8.84 / 17.9 / 7.59 ns | met on the schematic |
+| detect_typical, 40 mV burst at code 8, tt | 0 to 30 ns | 8.93 ns | met |
+| detect, 40 mV burst after trim | 0 to 30 ns | 8.93 / 18.2 / 7.64 ns | met on the schematic |
 | quiet, noise alone after trim | at least 70 ns | 180 / 180 / 180 ns | met |
-| quiet_mismatch, ten samples at tt | at least 70 ns | 30.8 ns, five samples under 70 ns | open |
+| quiet_mismatch, ten samples at tt | at least 70 ns | 31.1 ns, four samples under 70 ns | open |
 | threshold after trim | 20 to 40 mV | 24.8 / 33.8 / 23.7 mV | met |
 | threshold_low (stretch) | at most 25 mV | 33.8 mV at ss_cold | missed |
-| threshold_untrimmed, code 8 (reported) | none | 24.8 / 27.2 / 29.5 mV | reported |
+| threshold_untrimmed, code 8 (reported) | none | 24.8 / 27.6 / 29.5 mV | reported |
 | input_noise | at most 300 uV | 105 / 92 / 122 uV | met |
 | ready, burst 50 ns after a 1 ms power-down | 0 to 30 ns | no detection | open |
 | cold_start (reported) | none | 356 us at ss_cold, not measured at tt and ff_hot | reported |
-| rearm, second burst 200 ns later | 0 to 30 ns | 7.30 / 15.0 / 6.50 ns | met |
+| rearm, second burst 200 ns later | 0 to 30 ns | 7.39 / 15.5 / 6.54 ns | met |
 | supply_current, tt | at most 5 mA | 2.28 mA | met |
 | powerdown_current, ff_hot (stretch) | at most 2 uA | 15.8 uA | missed |
 | cmfb_stability | at least 45 deg | 73.0 / 76.5 / 74.1 deg | met |
@@ -101,13 +101,15 @@ The project adds rows of its own, from the loop-gain and trim benches.
 | trim_monotonic, smallest step of the loop figure | at least 3% | 9.0 / 8.8 / 9.1% | met |
 | trim_range, code 15 over code 0 | at least 5 | 5.30 / 5.06 / 5.30 | met |
 | trim_margin, trimmed code | 2 to 13 | 8 / 6 / 14 | open |
-| trim_margin_mismatch, ten samples | 2 to 13 | 4 to 14, one sample with OUT high at idle | open |
+| trim_margin_mismatch, ten samples | 2 to 13 | 4 to 14 | open |
 | sq2_symmetry, SQ2's linear loop gain, ten samples | at most 0.1 | 0.006 to 0.082 | met |
 
 The loop figure at code 0 is 1.07 / 1.11 / 0.65, a spread of 1.71, and U* at
 code 8 is 58 / 54 / 72 mV (``make blocks``, doc/records/blocks_spread.txt).
 The drawn core alone passes DRC, LVS and core_cmfb_stability (72.8 / 76.3 /
-73.7 deg, extracted) in signoff/detector_core.toml.
+73.7 deg, extracted) in signoff/detector_core.toml, whose last line in the
+same CI run is SIGNOFF PASS. That CI run took 7,960 CPU seconds (133
+CPU-minutes) and 1,250 s of wall time on this project's 8-core machine.
 
 ## 3 Use
 
