@@ -98,8 +98,9 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, sta
               supply="VDD"):
     """The macro between its pin sources, one transient and OUT written out.
 
-    With a state (node voltages from an earlier run) the operating point is
-    taken with every node held there, so the run continues from that state.
+    With a state (node voltages from an earlier run) the transient's initial
+    operating point holds every listed node there, so the run continues from
+    that state. The explicit op before it, which prints the offset, does not.
     """
     vdd = setup.vdd
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
@@ -164,6 +165,15 @@ def hold_deck_text(setup, name, code, enable, reset, stop):
     return head + ".control\n" + control + "\n"
 
 
+def echoed(text, name):
+    """The number that a deck echoed as `name value`, or None."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == name:
+            return float(words[1].strip("{}"))
+    return None
+
+
 def run_ngspice(folder, deck):
     """Write deck to folder/run.sp, run it on one thread and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -200,10 +210,7 @@ def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise, stat
     folder = setup.folder / f"{setup.runs:02d}_{name}"
     text = run_ngspice(folder, deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise,
                                          state, supply))
-    offset = None
-    for line in text.splitlines():
-        if line.startswith("offset_op_v"):
-            offset = float(line.split()[1].strip("{}"))
+    offset = echoed(text, "offset_op_v")
     if offset is None:
         raise BenchError(f"no operating point offset in {folder / 'run.log'}")
     # a run that stops on OUT's rise can end at its first point
@@ -422,7 +429,7 @@ def device_noise(setup):
     it breaks .noise.
     """
     vdd = setup.vdd
-    lines = [f"kansrd device noise", f".include {setup.header}", f".include {setup.netlist}",
+    lines = ["kansrd device noise", f".include {setup.header}", f".include {setup.netlist}",
              f".include {setup.top}", "VDD VDD 0 {vdd}"]
     lines += [line if not line.startswith("VRST") else f"VRST RST 0 {vdd}" for line in static_lines(vdd)]
     lines += [
@@ -450,10 +457,7 @@ def device_noise(setup):
     band = (frequency >= NOISE_LOW) & (frequency <= NOISE_BAND)
     if not band.any():
         raise BenchError(f"no noise points below {NOISE_BAND:.3g} Hz in {folder}")
-    impedance = None
-    for line in text.splitlines():
-        if line.startswith("impedance_ohm"):
-            impedance = float(line.split()[1].strip("{}"))
+    impedance = echoed(text, "impedance_ohm")
     if impedance is None or impedance <= 0:
         raise BenchError(f"no impedance at DP - DN in {folder / 'run.log'}")
     return float(np.median(density[band])), impedance

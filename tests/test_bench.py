@@ -104,3 +104,10 @@ def test_static_trim_pins(code, high):
     levels = {int(line.split()[0][2]): float(line.split()[3])
               for line in bench.static_lines(1.2, code) if line.startswith("VT")}
     assert {bit for bit, level in levels.items() if level > 0.6} == high
+
+
+def test_echoed_value_and_missing_name():
+    text = "noise\noffset_op_v {-7.5e-03}\nimpedance_ohm 4068.1\n"
+    assert bench.echoed(text, "offset_op_v") == pytest.approx(-7.5e-3)
+    assert bench.echoed(text, "impedance_ohm") == pytest.approx(4068.1)
+    assert bench.echoed(text, "vn_uv") is None
