@@ -75,6 +75,7 @@ class Setup:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runs = 0
         self.last_log = ""
+        self.nodeset = None
 
 
 def pwl(points):
@@ -101,6 +102,8 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, sta
     With a state (node voltages from an earlier run) the transient's initial
     operating point holds every listed node there, so the run continues from
     that state. The explicit op before it, which prints the offset, does not.
+    Without a state, the bench's first operating point seeds both operating
+    points as a nodeset.
     """
     vdd = setup.vdd
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
@@ -123,12 +126,18 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, sta
     lines += sources
     if state:
         lines += [f".ic v({node})={value:.9g}" for node, value in sorted(state.items())]
+    elif setup.nodeset:
+        # A nodeset only starts the Newton iterations, which then converge in
+        # about ten steps instead of some 800 of gmin stepping.
+        lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(setup.nodeset.items())]
     lines += [
         ".control",
         "set num_threads=1",
+        "set filetype=ascii",
         "op",
         "let offset_v = v(xdut.vyp)-v(xdut.vyn)",
         "echo offset_op_v {$&offset_v}",
+        "write op.raw all",
         "save v(out)",
     ]
     if stop_on_rise:
@@ -213,6 +222,8 @@ def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise, stat
     offset = echoed(text, "offset_op_v")
     if offset is None:
         raise BenchError(f"no operating point offset in {folder / 'run.log'}")
+    if setup.nodeset is None and state is None:
+        setup.nodeset = macro_nodes(folder / "op.raw")
     # a run that stops on OUT's rise can end at its first point
     time, (out,) = measure.read_wrdata(folder / "wave.txt", min_rows=1 if stop_on_rise else 2)
     setup.last_log = text
@@ -224,11 +235,15 @@ def held_state(setup, name, code, enable, reset, stop):
     setup.runs += 1
     folder = setup.folder / f"{setup.runs:02d}_{name}"
     run_ngspice(folder, hold_deck_text(setup, name, code, enable, reset, stop))
-    # the macro's own nodes only, since the bench's sources drive the rest
-    state = {node: value for node, value in measure.read_raw_state(folder / "state.raw").items()
+    return macro_nodes(folder / "state.raw")
+
+
+def macro_nodes(path):
+    """Node voltages of the macro alone, since the bench's sources drive the rest."""
+    state = {node: value for node, value in measure.read_raw_state(path).items()
              if node.lower().startswith("xdut.")}
     if not state:
-        raise BenchError(f"no node of the macro in {folder / 'state.raw'}")
+        raise BenchError(f"no node of the macro in {path}")
     return state
 
 

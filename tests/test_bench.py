@@ -35,6 +35,22 @@ def test_trim_pins_follow_code(setup, code, expected):
     assert trim_levels(text) == expected
 
 
+def test_nodeset_only_without_state(setup):
+    setup.nodeset = {"xdut.dp": 0.61, "xdut.dn": 0.59}
+    text = bench.deck_text(setup, "t", 8, [], [(0, 1.08)], [(0, 0)], 1e-9, False)
+    assert ".nodeset v(xdut.dn)=0.59" in text and ".nodeset v(xdut.dp)=0.61" in text
+    held = bench.deck_text(setup, "t", 8, [], [(0, 1.08)], [(0, 0)], 1e-9, False, {"xdut.dp": 0.2})
+    assert ".ic v(xdut.dp)=0.2" in held and ".nodeset" not in held
+
+
+def test_first_run_keeps_macro_nodes(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text("Title: t\nNo. Variables: 3\nNo. Points: 1\nVariables:\n"
+                   "\t0\tv(xdut.dp)\tvoltage\n\t1\tv(ens)\tvoltage\n\t2\ti(vdd)\tcurrent\n"
+                   "Values:\n0\t0.61\n\t1.08\n\t-0.002\n")
+    assert bench.macro_nodes(raw) == {"xdut.dp": 0.61}
+
+
 def test_reset_pulse_edges(setup):
     points = bench.reset_pulse(1.2)
     assert points[0] == (0.0, 0.0)
