@@ -10,6 +10,7 @@ BLOCKS  := benches/blocks/blocks.toml
 RECORD_CORNERS ?= tt ss_cold ff_hot
 
 .PHONY: all build test pytest signoff pending clean blocks cpu-probe long-burst device-noise supply-step long-reset crossings
+.PHONY: counter counter-flow counter-cosim
 
 all: build signoff
 
@@ -48,6 +49,24 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -n sg13g2 -zz -r layout/detector_core.py
+
+# ----------------------------------------------------------------------------
+# Burst-gating counter
+# ----------------------------------------------------------------------------
+COUNTER_RTL := rtl/burst_gate.sv
+
+counter:
+	$(PYTHON) -m kansrd.counter
+
+counter-flow:
+	$(PYTHON) -m kansrd.counter_flow
+
+build/counter_cosim.vvp: benches/system/counter_cosim.sv $(COUNTER_RTL)
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+counter-cosim: build/counter_cosim.vvp
+	ngspice -b benches/system/counter_cosim.sp
 
 # ----------------------------------------------------------------------------
 # Records outside CI, kept whether they pass or fail

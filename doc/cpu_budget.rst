@@ -89,3 +89,24 @@ budget of 150 CPU-minutes. On 2 cores that is about 70 minutes of wall time.
 Each command bench's ``minutes`` allows for a loaded machine. The trim probe
 is 120 ns after an 11 ns reset, the verify probe 180 ns, and each detection
 run stops at OUT's first rise.
+
+5. Burst-gating counter
+=======================
+
+The counter's benches add about three CPU-minutes to a CI run. They were
+timed alone with ``signoff sim`` at tt on this project's machine.
+
+.. list-table:: CPU time of the counter's benches
+   :header-rows: 1
+
+   * - Bench
+     - What runs
+     - CPU seconds
+   * - counter
+     - two Icarus testbenches
+     - 2
+   * - counter_flow
+     - OpenROAD flow on one thread, OpenSTA at the slow and fast corners
+     - 163
+
+Global and detailed routing take 90 of the flow's seconds.

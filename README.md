@@ -141,13 +141,24 @@ pass or fail. Each runs at tt, ss_cold and ff_hot unless said.
 | `make cpu-probe` | time points and CPU seconds of one 180 ns noisy probe |
 | `make layout` | the detector core's GDS under build/layout/ (set DETECTOR_CORE_PNG to write its picture) |
 
+The burst-gating counter has targets of its own. The first two run the
+commands of its sign-off benches.
+
+| Target | What it does |
+|---|---|
+| `make counter` | the counter's Icarus testbench and reset test |
+| `make counter-flow` | the OpenROAD flow on one thread, then routing violations and slack at the slow and fast corners |
+| `make counter-cosim` | the counter in ngspice through d_cosim, driving EN and RST with OUT from a PWL source |
+
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top cell kansrd |
+| rtl/ | the burst-gating counter that drives EN and RST (SystemVerilog) |
+| flow/ | OpenROAD flow settings, constraints and timing script of the counter |
 | layout/ | the klayout.db script of the detector core |
-| benches/ | ngspice decks of the sign-off rows; benches/blocks/ has the block benches and the records' configuration |
+| benches/ | ngspice decks of the sign-off rows; benches/blocks/ has the block benches and the records' configuration, benches/counter/ the counter's testbenches and benches/system/ its d_cosim deck |
 | kansrd/ | stimulus, measurement, trim search and command benches (Python) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest suite; tests/faults/ holds planted faults |
