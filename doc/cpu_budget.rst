@@ -94,7 +94,8 @@ run stops at OUT's first rise.
 =======================
 
 The counter's benches add about three CPU-minutes to a CI run. They were
-timed alone with ``signoff sim`` at tt on this project's machine.
+timed on this project's machine, the flow in four runs while other work
+shared the machine.
 
 .. list-table:: CPU time of the counter's benches
    :header-rows: 1
@@ -107,6 +108,6 @@ timed alone with ``signoff sim`` at tt on this project's machine.
      - 2
    * - counter_flow
      - OpenROAD flow on one thread, OpenSTA at the slow and fast corners
-     - 163
+     - 165 to 205
 
 Global and detailed routing take 90 of the flow's seconds.
