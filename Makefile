@@ -17,7 +17,7 @@ all: build signoff
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build:
+build: build/counter_cosim.vvp
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m compileall -q kansrd
 

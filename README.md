@@ -150,6 +150,11 @@ commands of its sign-off benches.
 | `make counter-flow` | the OpenROAD flow on one thread, then routing violations and slack at the slow and fast corners |
 | `make counter-cosim` | the counter in ngspice through d_cosim, driving EN and RST with OUT from a PWL source |
 
+The sign-off bench system (`python3 -m kansrd.system`, row system_bits at tt)
+runs the counter that `make build` compiles in d_cosim against the macro's
+schematic at the trimmed code. It sends the bits one, zero and one with the
+verify noise record and prints the bit errors and the edges of EN, RST and OUT.
+
 ## 4 Layout of the repository
 
 | Folder | Contents |
