@@ -3,22 +3,29 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+OPENVAF ?= openvaf
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BLOCKS  := benches/blocks/blocks.toml
 RECORD_CORNERS ?= tt ss_cold ff_hot
 
-.PHONY: all build test pytest signoff pending clean blocks cpu-probe long-burst device-noise supply-step long-reset crossings
+.PHONY: all build model test pytest signoff pending clean blocks cpu-probe long-burst device-noise supply-step long-reset crossings model-fit sweeps
 
 all: build signoff
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build:
+build: model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m compileall -q kansrd
+
+model: build/kansrd.osdi
+
+build/kansrd.osdi: model/kansrd.va
+	mkdir -p build
+	$(OPENVAF) model/kansrd.va -o $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -71,6 +78,13 @@ blocks:
 
 cpu-probe:
 	$(call record,cpu-probe,cost,cpu_probe)
+
+model-fit:
+	$(call record,model-fit,modelfit,model_fit)
+
+# model runs alone, from the blocks and model-fit records
+sweeps: model
+	$(PYTHON) -m kansrd.sweeps
 
 long-burst:
 	$(call record,long-burst,longburst,long_burst)

@@ -83,6 +83,12 @@ clone of commit 7e13c86, with nothing else running but one record, printed
 7,960 CPU seconds (133 CPU-minutes) and 1,250 s of wall time, within the
 budget of 150 CPU-minutes. On 2 cores that is about 70 minutes of wall time.
 
+The model bench came after that run. It repeats the trim search and the
+40 mV detection at each corner, fits the loop model from block runs and runs
+the model once. ``signoff sim`` of it at tt took 250 to 260 CPU seconds on
+a loaded machine. Three corners add about 13 CPU-minutes, which brings the
+estimate to about 146 of the 150 CPU-minutes.
+
 4. Bench settings
 =================
 

@@ -13,7 +13,7 @@ NOISE_RMS_V = 8e-3
 NOISE_TONES = 400
 NOISE_SPACING_HZ = 5e6
 NOISE_LOW_HZ = 3e9
-NOISE_SEEDS = ("trim", "verify", "device")
+NOISE_SEEDS = ("trim", "verify", "device", "sweep", "listen")
 DEVICE_LOW_HZ = 0.0
 DEVICE_TONES = 200
 
@@ -25,15 +25,21 @@ def seed_number(name):
     return zlib.crc32(name.encode())
 
 
-def noise_tones(name, rms=NOISE_RMS_V, low=NOISE_LOW_HZ, count=NOISE_TONES):
+def noise_tones(name, rms=NOISE_RMS_V, low=NOISE_LOW_HZ, count=NOISE_TONES, index=None):
     """Frequencies, amplitudes and phases of one noise record.
 
     The tones sit 5 MHz apart in the middle of their bins, so the record
     repeats every 200 ns and its rms over any whole period is exactly rms.
+    An index picks one record of a family whose base is the named seed.
     """
     if rms < 0:
         raise ValueError("noise rms must not be negative")
-    rng = np.random.default_rng(seed_number(name))
+    seed = seed_number(name)
+    if index is not None:
+        if not isinstance(index, int) or index < 0:
+            raise ValueError(f"noise record index {index!r} is not a non-negative integer")
+        seed = np.random.SeedSequence(seed, spawn_key=(index,))
+    rng = np.random.default_rng(seed)
     frequencies = low + (np.arange(count) + 0.5) * NOISE_SPACING_HZ
     amplitudes = rng.rayleigh(1.0, count)
     phases = rng.uniform(0.0, 2 * math.pi, count)
@@ -46,6 +52,30 @@ def noise_value(name, time, rms=NOISE_RMS_V):
     time = np.asarray(time, dtype=float)
     return np.sum(amplitudes[:, None] * np.sin(2 * math.pi * frequencies[:, None] * time[None, :]
                                                + phases[:, None]), axis=0)
+
+
+def noise_samples(name, index, step, length, rms=NOISE_RMS_V):
+    """One noise record sampled every `step` from time 0, by inverse FFT.
+
+    Each tone is divided by the sinc^2 response of linear interpolation, so a
+    file source that interpolates between the samples plays every tone at its
+    own level.
+    """
+    frequencies, amplitudes, phases = noise_tones(name, rms, index=index)
+    # every tone is an odd multiple of half the spacing
+    period = 2 / NOISE_SPACING_HZ
+    points = int(round(period / step))
+    bins = frequencies * period
+    if points < 2 or abs(points * step - period) > 1e-6 * period or np.any(np.abs(bins - np.rint(bins)) > 1e-6):
+        raise ValueError(f"sample step {step:.3g} s does not divide the noise period of {period:.3g} s")
+    if 2 * np.max(bins) >= points:
+        raise ValueError(f"sample step {step:.3g} s is too long for tones up to {np.max(frequencies):.3g} Hz")
+    spectrum = np.zeros(points // 2 + 1, dtype=complex)
+    levels = amplitudes / np.sinc(frequencies * step) ** 2
+    spectrum[np.rint(bins).astype(int)] = points / 2 * levels * np.exp(1j * (phases - math.pi / 2))
+    record = np.fft.irfft(spectrum, points)
+    count = int(math.ceil(length / step)) + 1
+    return np.resize(record, count)
 
 
 def window_value(time, onset, length=BURST_S):

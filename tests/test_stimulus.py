@@ -105,3 +105,35 @@ def test_device_record_density():
 def test_device_record_negative_density_fails():
     with pytest.raises(ValueError):
         stimulus.device_noise_lines("a", "b", -1e-12)
+
+
+def test_sampled_record_matches_its_tones():
+    step = 10e-12
+    samples = stimulus.noise_samples("sweep", 7, step, 50e-9)
+    time = np.arange(len(samples)) * step
+    frequencies, amplitudes, phases = stimulus.noise_tones("sweep", index=7)
+    levels = amplitudes / np.sinc(frequencies * step) ** 2
+    expected = np.sum(levels[:, None] * np.sin(2 * math.pi * frequencies[:, None] * time[None, :]
+                                               + phases[:, None]), axis=0)
+    assert len(samples) == 5001
+    assert np.max(np.abs(samples - expected)) < 1e-9
+
+
+def test_indexed_records_repeat_and_differ():
+    first = stimulus.noise_samples("listen", 0, 10e-12, 200e-9)
+    assert np.array_equal(first, stimulus.noise_samples("listen", 0, 10e-12, 200e-9))
+    second = stimulus.noise_samples("listen", 1, 10e-12, 200e-9)
+    assert abs(np.corrcoef(first, second)[0, 1]) < 0.2
+    assert not np.allclose(stimulus.noise_tones("listen")[1], stimulus.noise_tones("listen", index=0)[1])
+
+
+@pytest.mark.parametrize("index", [-1, 1.5, "3"])
+def test_bad_record_index_fails(index):
+    with pytest.raises(ValueError):
+        stimulus.noise_tones("sweep", index=index)
+
+
+@pytest.mark.parametrize("step", [7e-12, 150e-12])
+def test_sample_step_off_the_grid_fails(step):
+    with pytest.raises(ValueError):
+        stimulus.noise_samples("sweep", 0, step, 10e-9)

@@ -64,6 +64,58 @@ signoff/detector_core.toml, passes DRC, LVS and the CMFB row on the extracted
 core. The macro's benches still simulate the core's schematic, for the
 reasons in doc/design_notes.rst (note 1.18).
 
+### 1.1 Behavioural model
+
+model/kansrd.va models the loop for system simulation in ngspice. `make
+model` compiles it with OpenVAF into build/kansrd.osdi, which a deck loads
+with `pre_osdi` and places as `N1 INP INN EN RST OUT VDD VSS name` under a
+`.model name kansrd` line. The trim code enters through B and k. The model's
+input draws no current, since A is referred to the source's open-circuit
+voltage. Its states are the internal nodes x (the coupled input), d
+(DP − DN), vy, u, hold and q, probed as v(n1#vy).
+
+DP − DN integrates g (A vin)² + k U² with the time constant tau, where vin
+first passes the input's coupling high pass tau_in. VY follows B (DP − DN)
+plus the offset correction through the amplifier's own pole tau_b and is
+clipped smoothly at ±vy_rail, and SQ2's output at d_full. U is kappa VY
+through the tau_c high pass and is held at zero while RST or OUT is high or
+EN is low. The slicer's state follows a tanh of VY against a
+threshold that OUT moves from vy_rise to vy_fall, with the lag tau_slicer.
+The offset loop integrates VY with tau_offset, sixteen times slower while
+OUT is high. No event function is used.
+
+The parameters and their defaults (tt, code 8) are listed below.
+
+| Parameter | Default | Meaning | Fitted from |
+|---|---|---|---|
+| a | 1.711 | VX over the source's open-circuit voltage at 4.1 GHz | AC run of the input pair |
+| b | 8.274 | VY over DP − DN at 10 MHz | AC run of the amplifier in the loop |
+| g | 25.85 /V | SQ1, secant from VX = 0 to A × 40 mV | DC sweep of VX |
+| k | 2.120 /V | SQ2, secant from U = 0 to kappa × 0.3 V | DC sweep of U |
+| kappa | 0.935 | U over VY at 100 MHz | AC run of the coupling |
+| tau | 6.30 ns | DP − DN under a 40 mV burst | macro with RST held, single pole of the same peak |
+| tau_b | 2.29 ns | amplifier pole | −3 dB point of VY over DP − DN |
+| tau_slicer | 2.03 ns | slicer delay over ln 2 | VY ramp of 0.1 V/ns into a slicer on the blocks' bias |
+| d_full | 265 mV | SQ2's full-scale output | DC sweep of U to 0.5 V |
+| tau_in | 4.1 ns | input coupling high pass | design value |
+| tau_c | 100 ns | coupling high pass | design value |
+| tau_offset | 4 us | offset loop | design value |
+| vy_rise, vy_fall | 0.3 V, 0.1 V | slicer levels | design value |
+| vy_rail | 0.75 V | VY clip | design value |
+| idd | 2.28 mA | supply current while EN is high | supply row at tt |
+
+The small-signal pole of DP − DN (tau_small_signal_ns, 4.5 ns at tt) is
+printed beside tau but not used, because the front end integrates a 40 mV
+burst more slowly than that pole says. `make model-fit` records the fit at
+each corner's trimmed code, and `make sweeps` runs the model alone from the
+block and fit records.
+
+The model is fitted to the detection of a burst, not to the noise edge. The
+macro's trim search run on the model keeps codes 8 to 15 quiet at every
+corner (doc/records/sweeps_noise_edge.txt), whereas the macro's own search
+at tt finds codes 10 and 12 firing within 120 ns. The model's false-alarm
+rate and its detection probability with noise are therefore optimistic.
+
 ## 2 Results
 
 Every figure below comes from the sign-off run of `bash .ci/run` on a clean
@@ -92,7 +144,7 @@ on the list in signoff/pending.
 | cmfb_stability | at least 45 deg | 73.0 / 76.5 / 74.1 deg | met |
 | offset_loop_stability | at least 45 deg | 89.3 / 89.5 / 89.4 deg | met |
 | bias_startup | 10 to 40 uA | 19.3 / 13.3 / 28.3 uA | met |
-| model_agreement | at most 15% | no model yet | open |
+| model_agreement | at most 15% | 8.19% at tt (`signoff sim` at tt, not yet in a CI run) | met at tt |
 
 The project adds rows of its own, from the loop-gain and trim benches.
 
@@ -117,11 +169,11 @@ Two commands do everything on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages of requirements.txt, builds the Python package and the core's layout, and runs the sign-off on every configuration in signoff/ |
+| `make` | installs the Python packages of requirements.txt, compiles the loop model, builds the Python package and the core's layout, and runs the sign-off on every configuration in signoff/ |
 | `make test` | does the same set-up, then runs the pytest suite and the sign-off, as CI does |
 
 The project needs `signoff`, the sign-off command installed on the machine,
-together with ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only
+together with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only
 a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has every failing item on the list in signoff/pending, which
 CI prints. `.ci/run` prints the CPU time of the whole run beside its wall
@@ -139,6 +191,8 @@ pass or fail. Each runs at tt, ss_cold and ff_hot unless said.
 | `make long-reset` | a 100 us reset before the quiet period and a burst, ten mismatch samples at tt |
 | `make crossings` | the block benches and the detect deck at slow and cold, fast and hot at 1.08 V, and passives against transistors |
 | `make cpu-probe` | time points and CPU seconds of one 180 ns noisy probe |
+| `make model-fit` | the loop model's parameters at each corner's trimmed code |
+| `make sweeps` | the model alone: detection time and probability against the burst's peak, false alarms in a 1 ms listen, a train of ten bursts |
 | `make layout` | the detector core's GDS under build/layout/ (set DETECTOR_CORE_PNG to write its picture) |
 
 ## 4 Layout of the repository
@@ -147,6 +201,7 @@ pass or fail. Each runs at tt, ss_cold and ff_hot unless said.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top cell kansrd |
 | layout/ | the klayout.db script of the detector core |
+| model/ | the Verilog-A model of the loop |
 | benches/ | ngspice decks of the sign-off rows; benches/blocks/ has the block benches and the records' configuration |
 | kansrd/ | stimulus, measurement, trim search and command benches (Python) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
