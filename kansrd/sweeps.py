@@ -176,8 +176,9 @@ def listen_run(folder, params, vdd, first, windows):
     text = model.model_deck(f"listen {first}", params, vdd, noise_source_lines(), listen_reset(vdd, windows),
                             windows * LISTEN_PERIOD, stop_on_rise=False)
     time, out = run(folder, text, min_rows=2)
-    # the whole listen writes about 1.5 GB of noise files
-    (folder / "noise.txt").unlink()
+    # the whole listen writes about 3 GB of noise and waves
+    for name in ("noise.txt", "wave.txt"):
+        (folder / name).unlink()
     return [measure.rising_edges(time, out, vdd, window * LISTEN_PERIOD + bench.RELEASE,
                                  (window + 1) * LISTEN_PERIOD) for window in range(windows)]
 
