@@ -52,3 +52,18 @@ def test_empty_status_table_fails(tmp_path):
     write_run(tmp_path, "row,where,value,unit,netlist\n", table="nothing here\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_table(tmp_path / "table.md")
+
+
+def test_printed_figures_and_missing_name(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("trim probe code  8: quiet\ncode = 6\nquiet_ns = 180\noffset_mv = -3.8\n")
+    assert datasheet.printed(log, ("code", "offset_mv")) == {"code": 6.0, "offset_mv": -3.8}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed(log, ("code", "detect_ns"))
+
+
+def test_garbled_printed_figure_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("code = six\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed(log, ("code",))
