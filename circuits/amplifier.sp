@@ -2,8 +2,8 @@
 * amplifier.sp  detector amplifier with offset-cancellation loop
 * ----------------------------------------------------------------------------
 
-.subckt amplifier DP DN VYP VYN VYC OUT EN RST D1P D1N D2P D2N D3P D3N VBN VBP
-+ VDD VSS
+.subckt amplifier DP DN VYP VYN VYC OUT EN RST RSTC D1P D1N D2P D2N D3P D3N VBN
++ VBP VDD VSS
 
 * ----------------------------------------------------------------------------
 * input pair and tails
@@ -30,8 +30,8 @@ XRFN  D1N   SN    VSS        rppd w=1u l=0.6u b=0             $ Rf, short so tha
 * ----------------------------------------------------------------------------
 * loads and averager
 * ----------------------------------------------------------------------------
-XMLP  VYP   VYC   VDD   VDD  sg13_lv_pmos w=96u l=1u ng=24    $ wide for VYC 0.53 V at ss_cold at 188 uA, long for ro
-XMLN  VYN   VYC   VDD   VDD  sg13_lv_pmos w=96u l=1u ng=24    $ wide for VYC 0.53 V at ss_cold at 188 uA, long for ro
+XMLP  VYP   VYC   VDDL  VDD  sg13_lv_pmos w=96u l=1u ng=24    $ wide for VYC 0.53 V at ss_cold at 188 uA, long for ro
+XMLN  VYN   VYC   VDDL  VDD  sg13_lv_pmos w=96u l=1u ng=24    $ wide for VYC 0.53 V at ss_cold at 188 uA, long for ro
 XRAP  VYP   VYC   VSS        rppd w=1u l=170u b=0             $ 44k averager half, in-loop B of 9.8 at code 3
 XRAN  VYN   VYC   VSS        rppd w=1u l=170u b=0             $ 44k averager half, in-loop B of 9.8 at code 3
 
@@ -43,8 +43,8 @@ XRAN  VYN   VYC   VSS        rppd w=1u l=170u b=0             $ 44k averager hal
 * gates of these devices do.
 XMCP  VYP   HOLD  CSP   VDD  sg13_lv_pmos w=48u l=0.5u ng=6   $ short for current at little drain load, range for 25 mV at code 3
 XMCN  VYN   VYC   CSN   VDD  sg13_lv_pmos w=48u l=0.5u ng=6   $ short for current at little drain load, range for 25 mV at code 3
-XRCP  VDD   CSP   VSS        rppd w=0.5u l=4u b=0             $ 2.2k, lowers the HOLD gain to about 1.7
-XRCN  VDD   CSN   VSS        rppd w=0.5u l=4u b=0             $ 2.2k, lowers the HOLD gain to about 1.7
+XRCP  VDDL  CSP   VSS        rppd w=0.5u l=4u b=0             $ 2.2k, lowers the HOLD gain to about 1.7
+XRCN  VDDL  CSN   VSS        rppd w=0.5u l=4u b=0             $ 2.2k, lowers the HOLD gain to about 1.7
 XCH   HOLD  VDD              cap_cmim w=51u l=51u             $ 3.9 pF, loop time constant 2.3 to 6.3 us
 
 * ----------------------------------------------------------------------------
@@ -62,6 +62,67 @@ XNR3  NRM   ENB   VDD   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, tw
 XNR4  ON    RST   NRM   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
 XIWN  ONB   ON    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
 XIWP  ONB   ON    VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
+
+* ----------------------------------------------------------------------------
+* power-down state and wake-up
+* ----------------------------------------------------------------------------
+* Powered down, the loads hang from an open header and VY is pulled to VSS,
+* so the coupling capacitors to SQ2's gates hold almost no charge. When EN
+* rises VY comes up to its working level and lifts GP, GN, GR and VB2 with it,
+* instead of the bias replica having to charge 7.5 pF from VSS.
+XHGN  HG    EN    VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1   $ drives the header gate alone
+XHGP  HG    EN    VDD   VDD  sg13_lv_pmos w=4u l=0.13u ng=1   $ drives the header gate alone
+XHDR  VDDL  HG    VDD   VDD  sg13_lv_pmos w=100u l=0.13u ng=20 $ 6 to 9 mV drop over the corners
+XPDP  VYP   ENB   VSS   VSS  sg13_lv_nmos w=1u l=0.13u ng=1   $ holds VY against leakage only
+XPDN  VYN   ENB   VSS   VSS  sg13_lv_nmos w=1u l=0.13u ng=1   $ holds VY against leakage only
+
+* ready detector
+* After a long power-down the squarer load's common mode at DP and DN takes
+* 30 to 80 ns to come up, and until then the input pair is off. RDB falls once
+* a copy of the pair, on the same inputs, carries a quarter of its tail.
+XRD1  RDB   DP    RDS   VSS  sg13_lv_nmos w=0.5u l=0.4u ng=1  $ the pair's length, 5 uA at its density
+XRD2  RDB   DN    RDS   VSS  sg13_lv_nmos w=0.5u l=0.4u ng=1  $ the pair's length, 5 uA at its density
+XRDT  RDS   VBN   VSS   VSS  sg13_lv_nmos w=1u l=0.5u ng=1    $ one unit, 10 uA
+XRDL  RDB   VBP   VDD   VDD  sg13_lv_pmos w=0.5u l=0.5u ng=1  $ a quarter unit, 2.5 uA
+XRDU  RDB   EN    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum, RDB starts high at enable
+
+* wake, WK = EN low or DP and DN not ready
+* RDB stays low in normal operation, where the squarer's common-mode loop holds
+* DP and DN near 0.63 VDD, so WK only rises with the power-down and the wake.
+XWK1  WKB   ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XWK2  WKB   RDB   VSS   VSS  sg13_lv_nmos w=1u l=0.5u ng=1    $ threshold near mid-supply against the PMOS pair
+XWK3  WKM   ENB   VDD   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
+XWK4  WKB   RDB   WKM   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
+XWK5  WK    WKB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XWK6  WK    WKB   VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
+
+* RSTC = RST or WK, the core's clamp control
+XRC1  RCB   RST   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XRC2  RCB   WK    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XRC3  RCM   RST   VDD   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
+XRC4  RCB   WK    RCM   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
+XRC5  RSTC  RCB   VSS   VSS  sg13_lv_nmos w=1u l=0.13u ng=1   $ drives the core's clamp logic
+XRC6  RSTC  RCB   VDD   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ drives the core's clamp logic
+
+* wake short
+* While WK is high the loads are diodes, so VY sits at its working common mode
+* with no difference however slowly the averager would settle.
+XSPN  VYP   WK    VYC   VSS  sg13_lv_nmos w=4u l=0.13u ng=1   $ far below the 44k averager half
+XSPP  VYP   WKB   VYC   VDD  sg13_lv_pmos w=8u l=0.13u ng=2   $ far below the 44k averager half
+XSNN  VYN   WK    VYC   VSS  sg13_lv_nmos w=4u l=0.13u ng=1   $ far below the 44k averager half
+XSNP  VYN   WKB   VYC   VDD  sg13_lv_pmos w=8u l=0.13u ng=2   $ far below the 44k averager half
+
+* tail keepers
+* With DP and DN low the pair is off, and the keepers carry the tail current
+* through the loads instead, so VY's common mode does not rise towards VDD.
+* Their gate KG follows VBN while WK is high. When WK falls, KG is released
+* and drains within about 6 ns, so the pair takes the tail over gradually and
+* the keepers are off in normal operation.
+XKGN  VBN   WK    KG    VSS  sg13_lv_nmos w=1u l=0.13u ng=1   $ passes VBN onto 0.2 pF of keeper gate
+XKGP  VBN   WKB   KG    VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ passes VBN onto 0.2 pF of keeper gate
+XKGD  KG    WKB   VSS   VSS  sg13_lv_nmos w=0.15u l=2u ng=1   $ weak, sets the release time
+XKPP  VYN   KG    SP    VSS  sg13_lv_nmos w=21u l=0.5u ng=21  $ matches the tail, carries it with SP near 0
+XKPN  VYP   KG    SN    VSS  sg13_lv_nmos w=21u l=0.5u ng=21  $ matches the tail, carries it with SN near 0
 
 * ----------------------------------------------------------------------------
 * offset transconductor

@@ -320,3 +320,60 @@ The device noise and the supply step show that the loop sits closer to its
 edge than the input noise record alone reveals. The supply step reaches SQ2
 through the replica bias VB2 and the cascode bias, which GR's coupling from
 VY's common mode does not follow.
+
+1.25 Wake-up of the squarer load after power-down
+-------------------------------------------------
+Runs with ideal sources in place of VB2, VY and single core nodes showed
+that note 1.20 did not name the slowest part. After the 1 ms power-down the
+core's own cascode biases recover from 10 uA (the PMOS cascode gate) and
+5 uA (the NMOS cascode gate), so the common mode of DP and DN reaches 0.5 V
+about 31 ns after EN at ff_hot, 49 ns at tt and 68 ns at ss_cold. Until then
+the amplifier's input pair is off and VY's common mode swings by up to 1 V,
+which the coupling capacitors pass to GP, GN and GR. With VB2 and VY forced
+to their working values the macro still fired before the burst at tt. A
+reset-time replica booster of VB2 in the bias block was also tried. Its
+diode, eight times XMB2, added so much gate capacitance to VB2 that VB2 was
+lower at reset release (0.21 V) than without it.
+
+The amplifier now sets the state that the loop wakes from.
+
+* Powered down, its loads hang from a PMOS header and VY is pulled to VSS,
+  so the coupling capacitors hold almost no charge. When EN rises, VY comes
+  up to its working level and lifts SQ2's gates and VB2 with it. At reset
+  release VB2 is at 0.49 V (0.23 V before) and GP, GN and GR are within
+  10 mV of it at tt. VY no longer sits at VDD while powered down, which also
+  removes most of the powered-down leakage of the amplifier's tails.
+* A small copy of the input pair on DP and DN drives WK, which is high while
+  EN is low or until that copy carries a quarter of its tail. While WK is
+  high, VYP and VYN are shorted to VYC, keepers carry the tail current
+  through the loads, and RSTC (RST or WK) holds the core's clamps, so the
+  loop starts from U = 0 once the squarer load is up, not at RST's fall.
+* WK is a plain gate, so the operating point has a single state. RDB is
+  pulled high while EN is low, so WK does not dip as the detector's bias
+  comes up. Switched tail bypasses in place of the keepers gave an operating
+  point at ss_cold that converged only through the transient fallback, and
+  the hold run's transient then failed at its first step.
+* Keepers on VBN at all times took 1.7 % of the tail at ss_cold, lowered B
+  there by 4 % and moved the trimmed code from 6 to 8. Their gate is now
+  switched and drains within about 6 ns after WK falls.
+
+The sign-off benches of the worktree (schematic, ``signoff sim`` at one corner
+each) give the figures below.
+
+=========================  =================  ===================
+Figure                     Before             After
+=========================  =================  ===================
+ready, tt (code 8)         no detection       29.6 ns
+ready, ff_hot (code 14)    no detection       12.0 ns
+ready, ss_cold (code 6)    no detection       no detection
+detect_typical, tt         8.93 ns            9.34 ns
+powerdown_current, ff_hot  15.8 uA            2.16 uA
+supply_current, tt         2.28 mA            2.28 mA
+=========================  =================  ===================
+
+At ss_cold WK falls about 80 ns after EN, after the detection window has
+closed. At tt the margin is under 1 ns, and most of the delay is the core's
+own wake-up. DN runs up to 90 mV above DP as the load comes up, so the loop
+first swings U negative and needs 15 to 20 ns to recover. Meeting the row at every corner needs a faster recovery of the two
+cascode biases inside detector_core. This is open and listed in
+signoff/pending.

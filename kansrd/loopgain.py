@@ -47,9 +47,9 @@ def core_body(vdd, lsb, msb, forced_gates=True):
         "BXP VXP 0 V = v(VXC) + 0.5*v(VXD)",
         "BXN VXN 0 V = v(VXC) - 0.5*v(VXD)",
         "VU VU 0 0",
-        "XCORE VXP VXN VXC VYP VYN VYC OUTL RST EN DP DN GP GN GR VB2 S0P S0N S1P S1N VBN VBP VDD 0"
+        "XCORE VXP VXN VXC VYP VYN VYC OUTL RSTC EN DP DN GP GN GR VB2 S0P S0N S1P S1N VBN VBP VDD 0"
         " detector_core",
-        "XAMP DP DN VYP VYN VYC OUTL EN RST D1P D1N D2P D2N D3P D3N VBN VBP VDD 0 amplifier",
+        "XAMP DP DN VYP VYN VYC OUTL EN RST RSTC D1P D1N D2P D2N D3P D3N VBN VBP VDD 0 amplifier",
         "XTRIM TRIM3 TRIM2 TRIM1 TRIM0 GP GN GR S0P S0N S1P S1N D1P D1N D2P D2N D3P D3N VDD 0 trim_dac",
         "XSLICE VYP VYN EN OUT VBN VBP VDD 0 slicer",
         "COUT OUT 0 20f",

@@ -31,7 +31,9 @@ on an rppd averager turns DP − DN into VY, and SQ2's coupling capacitors and
 66 kohm resistors close the loop. SQ2's reference gates GR follow VY's common
 mode through a matched capacitor and resistor. RST, or OUT once it is high,
 clamps GP, GN and GR to their bias, which opens the loop without touching
-DP − DN or VY. The slicer rises at VY ≈ +0.3 V and falls at VY ≈ +0.1 V.
+DP − DN or VY. After a power-down the amplifier holds VY at its working
+common mode and keeps the clamps closed until DP and DN have come up. The
+slicer rises at VY ≈ +0.3 V and falls at VY ≈ +0.1 V.
 
 The trim acts on ratios only. The two MSBs short segments of the amplifier's
 degeneration ladder, and the two LSBs switch SQ2 slices between U and the
@@ -42,7 +44,7 @@ reference gate, so the loop figure steps by 9 to 14.5% over a range of 5.1 to
 |---|---|
 | input_pair | cap_cmim coupling, rppd gate bias, NMOS pair with rppd loads |
 | detector_core | SQ1, SQ2 with trim slices and ballast, cascodes, shared load with CMFB, RC integrator, coupling RC with GR, discharge window, clamp logic |
-| amplifier | 5T stage on an rppd averager, split degeneration ladder, offset gm-C loop with hold capacitor |
+| amplifier | 5T stage on an rppd averager, split degeneration ladder, offset gm-C loop with hold capacitor, power-down state and wake-up hold |
 | slicer | two-path comparator with a built-in threshold and hysteresis, inverter buffer |
 | bias | constant-gm reference with start-up, EN power-down and gate precharge |
 | trim_dac | pin buffers, MSB decode and ladder switches, SQ2 slice switches |
