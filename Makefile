@@ -11,7 +11,7 @@ BLOCKS  := benches/blocks/blocks.toml
 RECORD_CORNERS ?= tt ss_cold ff_hot
 
 .PHONY: all build model test pytest signoff pending clean blocks cpu-probe long-burst device-noise supply-step long-reset crossings model-fit sweeps
-.PHONY: counter counter-flow counter-cosim
+.PHONY: counter counter-flow counter-cosim plots
 
 all: build signoff
 
@@ -153,6 +153,10 @@ crossings:
 	    echo "# Schematic netlists, corner $$corner. signoff sim exit status: $$status."; \
 	    cat build/record_crossings_$$corner.out; } > doc/records/crossings_$$corner.txt; \
 	done
+
+# datasheet curves from the committed records
+plots:
+	$(PYTHON) -m kansrd.plots doc/records doc
 
 clean:
 	rm -rf build
