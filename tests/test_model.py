@@ -11,18 +11,6 @@ from kansrd import bench, model, sweeps
 NS = 1e-9
 
 
-@pytest.fixture
-def setup(tmp_path, monkeypatch):
-    for name in ("header.spice", "cells.spice", "kansrd.sp"):
-        (tmp_path / name).write_text("* stand-in\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("KANSRD_TOP", str(tmp_path / "kansrd.sp"))
-    return bench.Setup()
-
-
 # ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------

@@ -106,16 +106,6 @@ def test_garbled_wave_file_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-@pytest.fixture
-def setup(tmp_path, monkeypatch):
-    for name in ("header.spice", "cells.spice", "kansrd.sp"):
-        (tmp_path / name).write_text("* stand-in\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("KANSRD_TOP", str(tmp_path / "kansrd.sp"))
-    return bench.Setup()
 
 
 def test_counter_drives_the_pins(setup, tmp_path):
