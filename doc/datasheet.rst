@@ -1,0 +1,375 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  kansrd super-regenerative energy detector
+.. ----------------------------------------------------------------------------
+
+==============================================
+kansrd super-regenerative energy detector
+==============================================
+
+1. Description
+==============
+
+kansrd is an energy-detector macro on IHP SG13G2 for the 3 to 5 GHz
+impulse-radio receiver of a low-rate sensor node. It takes the LNA's
+differential output and returns a rail-to-rail OOK bit within 30 ns of a
+40 mV burst, while noise alone leaves it low. It needs no resonator and no
+quench waveform, following the quench-free detector of *A burst-mode
+super-regenerative UWB transceiver for 3-5 GHz low-rate sensor networks*
+(Sections II.C and IV.B).
+
+A dual squarer, an amplifier and an RC integrator sit in positive feedback.
+The input pair amplifies the input to VX, and SQ1 turns VX into a current
+proportional to its energy. SQ2 squares U, a high-passed copy of the
+amplifier's output VY, into the same shared load, whose rppd halves and
+cap_cmim capacitors integrate both currents at DP − DN. The loop obeys
+
+.. code-block:: text
+
+   tau dD/dt = g (A vin)^2 + k U^2 - D,    VY = B D,    U = kappa VY (high-passed)
+
+so noise decays while a burst lifts U past the unstable point
+U* = 1/(kappa B k) and VY regenerates towards the rail. The slicer turns VY
+into OUT, and RST, or OUT once high, clamps SQ2's gates, which opens the loop
+without touching DP − DN or VY. A 4-bit trim sets the loop gain through
+resistor and device ratios, and a Python procedure finds its code.
+
+.. code-block:: text
+
+    INP,INN                                          +-- SQ2 <- [Cc, Rb to VB2] <- VY
+       |                                             |   GR <- [Cc, Rb] <- VYC
+    [AC couple]-[input pair]-VX-[SQ1]-(shared load, CMFB, R || C)-[5T amplifier]-VYP,VYN-+-[slicer]-OUT
+                                                               ^                        |
+                                          offset gm-C, hold C -+------------------------+
+    [bias: const-gm, start-up, precharge, EN]   [trim] <- TRIM[3:0] (degeneration ladder, SQ2 slices)
+
+The macro is delivered with the burst-gating counter that generates EN and
+RST around each bit (section 7), a Verilog-A model of the loop (section 8)
+and the drawn detector core (section 9).
+
+2. Pins
+=======
+
+The macro has one supply and the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+   * - INP, INN
+     - input
+     - RF input from the LNA, AC-coupled inside the macro
+   * - EN
+     - input
+     - high: on. Low: powered down, OUT low, offset capacitor held
+   * - RST
+     - input
+     - high: SQ2's four gates clamped to their bias, which opens the loop
+   * - TRIM[3:0]
+     - input
+     - loop-gain code, 0 least and 15 most sensitive
+   * - OUT
+     - output
+     - OOK bit, CMOS levels, one rising edge for each burst
+
+3. Operating conditions
+=======================
+
+Every figure in this datasheet is taken within the conditions below. The
+three corners of the sign-off are tt (1.2 V, 27 C, typical passives), ss_cold
+(1.08 V, -20 C, high-resistance and high-capacitance passives) and ff_hot
+(1.32 V, 85 C, low passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Range
+     - Bench condition
+   * - Supply VDD
+     - 1.08 to 1.32 V
+     - per corner
+   * - Temperature
+     - -20 to 85 C
+     - per corner
+   * - Source
+     - 100 ohm differential
+     - 50 ohm on each side, 0 V common mode
+   * - Burst
+     - 3 to 5 GHz carrier, 5 ns
+     - 4.1 GHz from a zero crossing, 300 ps raised-cosine edges
+   * - Input noise
+     - 3 to 5 GHz
+     - 400 seeded tones, 8 mV rms differential
+   * - Digital inputs
+     - 0 and VDD
+     - 100 ps edges through 200 ohm
+   * - OUT load
+     - at most 20 fF
+     - 20 fF
+
+4. Electrical characteristics
+=============================
+
+The table below is generated from one sign-off run by
+``python3 -m kansrd.datasheet`` and carries every row of the specification and
+of the project, with its limit and its figure at each corner. Unless the
+netlist column says otherwise, the figures come from the schematic netlists
+with estimated wire loads between the blocks. A row marked open is listed in
+signoff/pending with its reason.
+
+.. include:: records/characteristics.rst
+
+Transistors are silent in ngspice's transient, so the quiet and threshold
+figures rest on the 8 mV input noise record alone. The loop's own device
+noise is an estimate from .noise with the loop open (166 to 210 nV/√Hz at
+DP − DN, ``make device-noise``, schematic), and with it injected the one-code
+back-off of the trim holds at ss_cold only.
+
+The drawn core changes the loop, as the record of the macro's benches on the
+extracted core shows (``make extracted-macro``, extracted core with the other
+blocks schematic). Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, extracted core
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trimmed code
+     - 6
+     - 3
+     - 11
+   * - Detection after trim, 40 mV
+     - 10.9 ns
+     - 25.2 ns
+     - 8.8 ns
+   * - Quiet time after trim
+     - 64.0 ns
+     - 180 ns
+     - 180 ns
+   * - Threshold after trim
+     - 25.2 mV
+     - 37.7 mV
+     - 22.1 mV
+   * - Loop figure at code 0
+     - 1.15
+     - 1.22
+     - 0.67
+
+5. Trim
+=======
+
+The trim acts on ratios only. TRIM[3:2] short segments of the amplifier's
+degeneration ladder and set B, and TRIM[1:0] switch SQ2 slices between U and
+the reference gate and set k, so the loop figure 4σ²A²gκ²kB² steps by 9 to
+14.5% a code over a range of more than 5 at every corner. The curves below
+come from ``make blocks`` (schematic).
+
+.. image:: plot_loop_figure.png
+   :width: 420px
+
+The procedure is Python (kansrd/trim.py) and drives the simulator or the test
+equipment through a probe. After a reset of 10 ns it applies the trim noise
+record (8 mV rms) for 120 ns and reports whether OUT stayed low. It tests the
+code bits from the MSB down, keeps each bit for which OUT stayed low, then
+backs off one code and returns it. If no bit was kept, code 0 is probed as
+well, and when code 0 fires the procedure reports that no code is quiet. When
+code 15 is quiet it reports that the range end was reached. The quiet rows
+are judged on a different noise record, which the trim never sees.
+
+The trimmed code and the threshold after trim at each corner are drawn below,
+from the sign-off run named in section 4 (schematic). Dashed lines mark the
+code margin of 2 to 13 and the threshold limits.
+
+.. image:: plot_trim.png
+   :width: 500px
+
+Mismatch moves the trimmed code. The quiet time of each of the ten mismatch
+samples at tt is drawn below against its idle offset at DP − DN, with the
+sample number and its trimmed code beside each point.
+
+.. image:: plot_samples.png
+   :width: 420px
+
+6. Timing of EN, RST and OUT
+============================
+
+EN powers the macro up and down. While EN is low every tail and the
+reference are off, OUT is held low and the offset loop's hold capacitor keeps
+its charge, so that no cancellation is needed after power-up. RST must be
+high whenever EN rises and stay high for 25 ns after it, which lets the bias
+settle and the coupling nodes return to their bias before the loop closes.
+Any later reset lasts at least 25 ns (four integration time constants). OUT
+rises once for each burst, stays high while the burst lasts and falls once VY
+decays below the slicer's falling level. While OUT is high, SQ2's gates are
+clamped as under RST, so the loop cannot chatter.
+
+The timing requirements and the guaranteed figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Value
+     - Row
+   * - RST high after EN rises
+     - at least 25 ns
+     - requirement
+   * - RST high in any other reset
+     - at least 25 ns
+     - requirement
+   * - Powered-down time held with the offset kept
+     - at least 1 ms
+     - ready
+   * - Enable to ready
+     - 50 ns
+     - ready
+   * - Burst onset to OUT high, 40 mV
+     - at most 30 ns
+     - detect
+   * - Noise alone after reset release, OUT low for
+     - at least 70 ns
+     - quiet
+   * - Second burst after the first onset, detected
+     - 200 ns
+     - rearm
+   * - Slicer rising level, VY
+     - about +0.3 V
+     - design
+   * - Slicer falling level, VY
+     - about +0.1 V
+     - design
+
+7. Burst-gating counter
+=======================
+
+The counter (rtl/burst_gate.sv, synthesisable SystemVerilog) generates EN and
+RST for the macro from a 200 MHz reference clock and OUT. After reset it
+searches with the macro on. The first detection locks it to the bit period,
+and from then on it opens one window a period, EN rising lead cycles before
+the expected detection and falling listen cycles after it, with RST high for
+reset_length cycles after EN rises. Each detection re-synchronises the
+period. After miss_limit windows in a row without a detection it falls back
+to search. OUT passes a two-stage synchroniser, and the received bit is held
+on rx_bit from the end of one window to the end of the next, with a one-cycle
+rx_valid strobe. The 5 ns clock puts the 25 ns reset and the 50 ns ready
+time on whole cycles.
+
+The counter's ports and settings are listed below. The settings are pins, in
+clock cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 60
+
+   * - Port
+     - Width
+     - Default
+     - Function
+   * - clk
+     - 1
+     - 200 MHz
+     - reference clock
+   * - rst_n
+     - 1
+     -
+     - asynchronous reset, active low; EN low and RST high while asserted
+   * - period
+     - 8
+     - 40
+     - bit period (200 ns)
+   * - lead
+     - 8
+     - 22
+     - EN rise ahead of the expected detection (110 ns)
+   * - listen
+     - 8
+     - 8
+     - EN held after the expected detection (40 ns)
+   * - reset_length
+     - 8
+     - 6
+     - RST high after EN rises (30 ns)
+   * - miss_limit
+     - 4
+     - 4
+     - empty windows before the search restarts
+   * - macro_out
+     - 1
+     -
+     - the macro's OUT
+   * - macro_en, macro_rst
+     - 1
+     -
+     - EN and RST of the macro
+   * - rx_bit, rx_valid
+     - 1
+     -
+     - received bit, and its strobe at the end of each window
+   * - locked
+     - 1
+     -
+     - high between the first detection and the fall-back to search
+
+With the defaults, a window leaves the macro powered down for 50 ns of each
+200 ns period, and a burst finds EN high for at least 65 ns. The counter
+passes its self-checking testbench and reset test in Icarus, and the kit's
+stock OpenROAD flow routes it with no violation and positive slack at the
+slow and fast Liberty corners with a 5% derate (rows counter_* in section 4).
+The system bench runs it in ngspice through d_cosim against the macro's
+schematic at tt, with the bits one, zero and one and the verify noise record
+(rows system_bits and system_edges).
+
+8. Model
+========
+
+model/kansrd.va, compiled by OpenVAF with ``make model``, solves the loop
+equation with no events. Its states are the input's AC coupling, the
+integrator D with time constant tau, VY behind the amplifier's own pole
+tau_b with a smooth clip at the rails, U behind the coupling high pass tau_c,
+the offset loop's hold and the slicer, whose threshold moves from vy_rise to
+vy_fall while OUT is high. RST, OUT and EN low clamp U continuously.
+
+The model bench fits A, B, g, k, kappa and the time constants from block
+simulations of the same corner, with g and k as secants over the burst's
+level and the regeneration swing, and compares the model's detection time of
+a 40 mV burst with the macro's at the trimmed code (row model_agreement in
+section 4). ``make sweeps`` runs the model alone, and every figure of its
+records comes from the model.
+
+.. image:: plot_detection_time.png
+   :width: 420px
+
+.. image:: plot_probability.png
+   :width: 420px
+
+The model holds every code quiet on the trim noise record up to code 15 at
+every corner (doc/records/sweeps_noise_edge.txt), while the macro fires at
+code 10 to 12 at tt. Its detection probability and its false alarms (none in
+a 1 ms listen at tt) are therefore optimistic, and only its detection times
+are compared with the macro.
+
+9. Layout
+=========
+
+The detector core (both squarers, the shared load with its CMFB, the
+integrating and coupling capacitors with their resistors, the discharge
+network and the clamps) is drawn by a klayout.db script with the kit's
+PCells, in common centroid. SQ1 and SQ2 are interdigitated with dummies at
+each row end, and the capacitors and resistors of each matched pair are split
+in halves. The cell measures 263.7 um by 293.2 um (76,754 um²). It passes the
+kit's DRC, LVS against the schematic and the CMFB phase-margin row on its own
+extracted netlist. The other blocks are not drawn.
+
+.. image:: detector_core_layout.png
+   :width: 300px
