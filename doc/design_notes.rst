@@ -377,3 +377,45 @@ own wake-up. DN runs up to 90 mV above DP as the load comes up, so the loop
 first swings U negative and needs 15 to 20 ns to recover. Meeting the row at every corner needs a faster recovery of the two
 cascode biases inside detector_core. This is open and listed in
 signoff/pending.
+
+1.28 Held cascode biases after power-down
+-----------------------------------------
+Switches that hold the core's two cascode gates while EN is low were tried
+in scratch runs of the enable bench (schematic, one corner each, trimmed
+codes 6, 8 and 14 at ss_cold, tt and ff_hot). Each switch opened the drain
+of its bias diode (XQ1D or XLKD), so the diode's gate stayed on the cascode
+gate and the gate impedance in operation stayed at 1/gm. A PMOS from an
+inverse of EN suits VCAS (0.80 to 1.03 V) and an NMOS from EN suits VPC
+(0.40 to 0.61 V). A switch in series with the gate instead added its
+resistance to the diode's, slowed detect_typical at ss_cold from 12.4 ns to
+15.4 ns, and left an operating point of the hold run that failed.
+
+The gates hold their charge, not their voltage. While powered down, DP, DN,
+XN, XP, S1 and PCP float and leak towards VSS through the off tails (to
+0.48 V at ss_cold, 0.13 V at tt and 0.03 V at ff_hot after 1 ms), and most
+of each cascode gate's capacitance is to its channel, so the held gates
+follow them down and return with them at enable.
+
+The table below gives the enable bench's detection time after the 1 ms
+power-down for each variant. A negative time means that OUT rose before the
+burst.
+
+======================  ============  ==========  ==========
+Variant                 ss_cold       tt          ff_hot
+======================  ============  ==========  ==========
+none (note 1.25)        no detection  29.6 ns     12.0 ns
+VCAS and VPC held       -4.2 ns       -8.0 ns     -16.8 ns
+VPC held                no detection  7.1 ns      -11.1 ns
+VCAS held               no detection  30.3 ns     not run
+======================  ============  ==========  ==========
+
+With both gates held, the squarer load is up about 4 ns after EN and WK
+falls soon after, long before the input pair has settled. VXC then stands
+20 to 50 mV above VXP and VXN, so the reference side of SQ1 takes more
+current and DN runs up to 0.2 V above DP. The amplifier passes this to VY
+while RSTC still holds the clamps, and the clamps of GP and GN cannot follow
+VY's swing, so at reset release VY carries about 0.5 V of differential
+that then drives U positive and fires the loop. A faster core therefore
+needs the input pair's VXC to settle first, or a wake signal that also waits
+for DP - DN to settle. Neither lies inside detector_core, so the core is
+unchanged and the row stays open.
