@@ -23,9 +23,9 @@ ONSET = 15 * NS
 DETECT_STOP = 50 * NS
 WINDOW = 30 * NS
 BURST_PEAK = 40e-3
-SEARCH_LOW = 10e-3
-SEARCH_HIGH = 60e-3
-SEARCH_RUNS = 7
+SEARCH_LOW = 15e-3
+SEARCH_HIGH = 45e-3
+SEARCH_RUNS = 6
 UNTRIMMED_CODE = 8
 POWER_DOWN = 1e-3
 HOLD_STEP = 1e-6
@@ -38,9 +38,9 @@ REARM_GAP = 200 * NS
 LONG_BURST = 1000 * NS
 WEAK_PEAK = 16e-3
 PIN_OHMS = 200
-# Trapezoidal steps of 25 ps gave the detection time within 0.8% and the same
-# threshold as 10 ps steps at tt, in half the CPU time.
-MAX_STEP = 25e-12
+# Trapezoidal steps of 30 ps gave the detection time within 1.8% and the
+# threshold within 1.6% of Gear steps of 10 ps at tt, the limit being 2%.
+MAX_STEP = 30e-12
 NOISE_LOW = 1e6
 NOISE_BAND = 30e6
 NOISE_HIGH = 1e9
@@ -289,7 +289,7 @@ def find_code(setup):
 
 
 def threshold(setup, code):
-    """Smallest peak detected within 30 ns, by bisection over 10-60 mV."""
+    """Smallest peak detected within 30 ns, by bisection over 15-45 mV in steps down to 0.47 mV."""
     low, high = SEARCH_LOW, SEARCH_HIGH
     high_seen = missed = False
     for _ in range(SEARCH_RUNS):

@@ -63,7 +63,7 @@ def test_missing_header_file_fails(setup, monkeypatch, tmp_path):
         bench.Setup()
 
 
-@pytest.mark.parametrize("true_mv", [12.3, 23.4, 41.0, 59.0])
+@pytest.mark.parametrize("true_mv", [15.3, 23.4, 41.0, 43.9])
 def test_threshold_bisection(setup, monkeypatch, true_mv):
     calls = []
 

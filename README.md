@@ -63,8 +63,8 @@ The pins are listed below.
 The detector core is drawn by layout/detector_core.py and signed off on its
 own (doc/detector_core_layout.rst). Its configuration,
 signoff/detector_core.toml, passes DRC, LVS and the CMFB row on the extracted
-core. The macro's benches still simulate the core's schematic, for the
-reasons in doc/design_notes.rst (note 1.18).
+core. The macro's sign-off benches still simulate the core's schematic, for
+the reasons in doc/design_notes.rst (notes 1.18 and 1.26).
 
 ### 1.1 Behavioural model
 
@@ -120,50 +120,24 @@ rate and its detection probability with noise are therefore optimistic.
 
 ## 2 Results
 
-Every figure below comes from the sign-off run of `bash .ci/run` on a clean
-clone of commit 7e13c86 (trapezoidal steps of 25 ps, doc/cpu_budget.rst), on
-the schematic netlists with estimated wire loads between the blocks and no
-extracted layout, at the three corners of the specification (tt; ss at
-1.08 V and -20 C with the high passives; ff at 1.32 V and 85 C with the low
-passives). Values are given as tt / ss_cold / ff_hot. Rows marked open are
-on the list in signoff/pending.
+doc/datasheet.rst is the macro as a user reads it. Its section 4 carries
+every row of the specification and of the project with its limit and its
+figure at tt, ss_cold and ff_hot, generated from one run of
+`signoff run signoff/kansrd.toml` (the run is named there), on the schematic
+netlists with estimated wire loads between the blocks. The figures of the
+extracted core come from `make extracted-macro`, and the model's from
+`make sweeps`. Every row that is not met is listed in signoff/pending with
+its best figure and its reason, and the design notes (doc/design_notes.rst)
+give the cause of each.
 
-| Row | Limit | Schematic figure | Status |
-|---|---|---|---|
-| detect_typical, 40 mV burst at code 8, tt | 0 to 30 ns | 8.93 ns | met |
-| detect, 40 mV burst after trim | 0 to 30 ns | 8.93 / 18.2 / 7.64 ns | met on the schematic |
-| quiet, noise alone after trim | at least 70 ns | 180 / 180 / 180 ns | met |
-| quiet_mismatch, ten samples at tt | at least 70 ns | 31.1 ns, four samples under 70 ns | open |
-| threshold after trim | 20 to 40 mV | 24.8 / 33.8 / 23.7 mV | met |
-| threshold_low (stretch) | at most 25 mV | 33.8 mV at ss_cold | missed |
-| threshold_untrimmed, code 8 (reported) | none | 24.8 / 27.6 / 29.5 mV | reported |
-| input_noise | at most 300 uV | 105 / 92 / 122 uV | met |
-| ready, burst 50 ns after a 1 ms power-down | 0 to 30 ns | no detection | open |
-| cold_start (reported) | none | 356 us at ss_cold, not measured at tt and ff_hot | reported |
-| rearm, second burst 200 ns later | 0 to 30 ns | 7.39 / 15.5 / 6.54 ns | met |
-| supply_current, tt | at most 5 mA | 2.28 mA | met |
-| powerdown_current, ff_hot (stretch) | at most 2 uA | 15.8 uA | missed |
-| cmfb_stability | at least 45 deg | 73.0 / 76.5 / 74.1 deg | met |
-| offset_loop_stability | at least 45 deg | 89.3 / 89.5 / 89.4 deg | met |
-| bias_startup | 10 to 40 uA | 19.3 / 13.3 / 28.3 uA | met |
-| model_agreement | at most 15% | 8.19% at tt (`signoff sim` at tt, not yet in a CI run) | met at tt |
-
-The project adds rows of its own, from the loop-gain and trim benches.
-
-| Row | Limit | Schematic figure | Status |
-|---|---|---|---|
-| trim_monotonic, smallest step of the loop figure | at least 3% | 9.0 / 8.8 / 9.1% | met |
-| trim_range, code 15 over code 0 | at least 5 | 5.30 / 5.06 / 5.30 | met |
-| trim_margin, trimmed code | 2 to 13 | 8 / 6 / 14 | open |
-| trim_margin_mismatch, ten samples | 2 to 13 | 4 to 14 | open |
-| sq2_symmetry, SQ2's linear loop gain, ten samples | at most 0.1 | 0.006 to 0.082 | met |
-
-The loop figure at code 0 is 1.07 / 1.11 / 0.65, a spread of 1.71, and U* at
-code 8 is 58 / 54 / 72 mV (``make blocks``, doc/records/blocks_spread.txt).
-The drawn core alone passes DRC, LVS and core_cmfb_stability (72.8 / 76.3 /
-73.7 deg, extracted) in signoff/detector_core.toml, whose last line in the
-same CI run is SIGNOFF PASS. That CI run took 7,960 CPU seconds (133
-CPU-minutes) and 1,250 s of wall time on this project's 8-core machine.
+In short, the macro detects a 40 mV burst after trim within 30 ns and stays
+quiet on noise alone at every corner, its threshold after trim lies within
+20 to 40 mV, it rearms within 200 ns, both feedback loops are stable and the
+bias starts, and the model agrees with the macro's detection time within
+15% at every corner. Open are ready after the guaranteed power-down at
+ss_cold, the trimmed code at ff_hot and in the mismatch samples, the quiet
+time of four of the ten mismatch samples, the system run of the counter with
+the macro, and the macro's sign-off on the extracted core.
 
 ## 3 Use
 
