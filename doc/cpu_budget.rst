@@ -11,18 +11,23 @@ kansrd simulator budget
 
 CI must finish within 150 CPU-minutes in all, because a later machine may
 have only 2 cores and a CI run past 120 minutes does not land. ``.ci/run``
-prints the CPU time of everything it ran beside its wall time. Five benches
-repeat the trim search at three corners, and the trim bench repeats it in
-ten mismatch samples, so the noisy transients dominate.
+prints the CPU time of everything it ran beside its wall time. Seven benches
+repeat the trim search at their corners (trim, threshold, rearm, enable and
+model at three, system at tt), and the trim bench repeats it in ten mismatch
+samples, so the noisy transients dominate. Each time point of a noisy macro
+transient costs about 9 ms of CPU at tt, nearly all of it in the evaluation
+of some 250 transistors, and a 120 ns probe needs about 4,000 points.
 
 2. Time step
 ============
 
 The carrier benches run with trapezoidal integration and a maximum step of
-25 ps, set in the decks themselves (the other decks keep the configuration's
-Gear integration). The comparison below was made at tt on the schematic with
-the detect deck (40 mV burst, code 8) and the spread bench (threshold at
-code 8).
+30 ps, set in the decks themselves (the other decks keep the configuration's
+Gear integration). A longer step is taken only where detection time and
+threshold stay within 2% of Gear steps of 10 ps at tt. The comparison below
+was made with the amplifier's wake-up of design note 1.25 in place, on the
+schematic at tt and code 8, with the detection of a 40 mV burst and the
+threshold search (scratch runs of the command bench's functions).
 
 .. list-table:: Step comparison at tt
    :header-rows: 1
@@ -30,33 +35,46 @@ code 8).
    * - Setting
      - detect_ns
      - threshold_mv
-     - CPU of the detect deck
+     - CPU of detect and threshold
    * - Gear, 10 ps
-     - 8.865
-     - 24.84
-     - 38 s
-   * - trapezoidal, 20 ps
-     - 8.836
-     - 24.84
-     - about 25 s
+     - 9.273
+     - 25.23
+     - 184 s
    * - trapezoidal, 25 ps
-     - 8.932
-     - 24.84
-     - 21 s
+     - 9.345 (+0.8%)
+     - 25.63 (+1.6%)
+     - 89 s
+   * - trapezoidal, 30 ps
+     - 9.436 (+1.8%)
+     - 25.63 (+1.6%)
+     - 80 s
 
-Detection time moves by 0.8% at 25 ps and the threshold search, which
-resolves 0.39 mV, lands on the same value. An earlier cut of the core gave
-35.39 mV with both Gear at 10 ps and trapezoidal steps of 20 ps.
+The threshold search runs six times over 15 to 45 mV and resolves 0.47 mV.
+Steps of 35 ps moved the detection time by 2.0% and the threshold by 3.2% on
+an earlier cut of the circuit, so they are not used.
 
-3. Measured run
-===============
+3. Operating points
+===================
 
-The sign-off of signoff/kansrd.toml at commit 6f1a4d2, with 20 ps steps, ran
-on this project's 8-core machine while block records ran beside it. It took
-1,814 s of wall time and 154 CPU-minutes. The ngspice time of each command
-bench, summed over its corners and samples, is given below.
+Every run of a command bench starts from an operating point with EN high and
+RST low. Dynamic gmin stepping took about 780 Newton iterations for each of
+the two operating points of a run (the explicit one that prints the offset,
+and the transient's own), which at tt is about 2.8 s a run. A bench now keeps
+the node voltages of its own first operating point and gives them to its
+later runs as a nodeset, so those converge in about ten iterations. The
+detection time and offset at code 8 came out the same within 1e-5 ns and 1e-8 V.
+No result passes from one bench to another.
 
-.. list-table:: Simulator time by bench, 20 ps steps
+4. Measured runs
+================
+
+The sign-off of signoff/kansrd.toml was run on a clean clone of commit
+923f693 with 25 ps steps and the nodeset, while one other design run shared
+the machine. It took 10,640 CPU seconds and 1,876 s of wall time, over the
+budget. The ngspice time of each command bench, summed over its corners and
+samples, is given below.
+
+.. list-table:: ngspice seconds by bench, 25 ps steps, commit 923f693
    :header-rows: 1
 
    * - Bench
@@ -64,39 +82,39 @@ bench, summed over its corners and samples, is given below.
      - ngspice seconds
    * - trim
      - 3 corners, 10 samples
-     - 6,207
+     - 4,586
    * - threshold
      - 3 corners
-     - 1,884
+     - 1,280
    * - rearm
      - 3 corners
-     - 1,535
+     - 1,269
    * - enable
      - 3 corners
-     - 1,342
+     - 1,169
+   * - model
+     - 3 corners
+     - 897
    * - spread
      - 3 corners
-     - 680
+     - 416
+   * - system
+     - tt
+     - 385
 
-The 25 ps step cuts these by about a fifth. ``bash .ci/run`` on a clean
-clone of commit 7e13c86, with nothing else running but one record, printed
-7,960 CPU seconds (133 CPU-minutes) and 1,250 s of wall time, within the
-budget of 150 CPU-minutes. On 2 cores that is about 70 minutes of wall time.
+The 30 ps step, six threshold runs instead of seven and a cold start of
+2 ms instead of 4 ms were then taken. MEASURED_AFTER
 
-The model bench came after that run. It repeats the trim search and the
-40 mV detection at each corner, fits the loop model from block runs and runs
-the model once. ``signoff sim`` of it at tt took 250 to 260 CPU seconds on
-a loaded machine. Three corners add about 13 CPU-minutes, which brings the
-estimate to about 146 of the 150 CPU-minutes.
-
-4. Bench settings
+5. Bench settings
 =================
 
 Each command bench's ``minutes`` allows for a loaded machine. The trim probe
 is 120 ns after an 11 ns reset, the verify probe 180 ns, and each detection
-run stops at OUT's first rise.
+run stops at OUT's first rise. The macro on the extracted core (design note
+1.26) costs about 25% more transient time a run than on the schematic core,
+which is why the sign-off still simulates the schematic core.
 
-5. Burst-gating counter
+6. Burst-gating counter
 =======================
 
 The counter's benches add about three CPU-minutes to a CI run. They were

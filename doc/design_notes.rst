@@ -412,16 +412,21 @@ core. This is open and listed in signoff/pending.
 
 1.27 False regeneration after the counter's short power-down
 ------------------------------------------------------------
-In the system bench (sign-off run of that bench at tt, schematic), the
-counter powers the macro down for 50 ns between bit windows. After each such
-power-down VB2 sagged to 0.27 to 0.31 V (0.51 V at rest) while RST was held,
-and at RST release U climbed to about 0.38 V and fired the loop 30 to 38 ns
-later, with no burst. OUT rose six times for two bursts, and the bits were
-decoded correctly only because the counter's synchroniser missed two short
-pulses. The cause is the same slow recovery of SQ2's bias as in note 1.20.
-Row system_edges now counts OUT's rising edges in that run against the
-number of bursts.
-=======
+The system bench runs the counter in d_cosim against the macro at tt, with
+the bits one, zero and one and the verify noise record. The counter powers
+the macro down for 50 ns between its windows, and RST is released 30 ns after
+EN rises. Before the amplifier's wake-up of note 1.25 (scratch run of the
+system bench, schematic), VB2 sagged to 0.27 to 0.31 V while RST was held,
+and U climbed to about 0.38 V after release and fired the loop 30 to 38 ns
+later with no burst. OUT rose six times for two bursts, and the bits were
+decoded correctly only because the synchroniser missed two short pulses.
+With the wake-up (sign-off run at 923f693, schematic) the loop still fires
+about 25 ns after each such release, OUT rises four times, and the zero is
+decoded as a one. A counter reset of 70 ns instead of 30 ns (scratch run)
+released RST for the first time after the first burst, so nothing was
+decoded. Row system_edges counts OUT's rising edges in the run against the
+number of bursts. Both system rows are open and listed in signoff/pending.
+
 1.28 Held cascode biases after power-down
 -----------------------------------------
 Switches that hold the core's two cascode gates while EN is low were tried
