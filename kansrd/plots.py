@@ -80,8 +80,9 @@ def loop_figures(path):
 def signoff_values(path):
     values = {}
     with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])] = float(record["value"])
+        lines = [line for line in handle if not line.startswith("#")]
+    for record in csv.DictReader(lines):
+        values[(record["row"], record["where"])] = float(record["value"])
     if not values:
         raise PlotError(f"{path}: no values")
     return values

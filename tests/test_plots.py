@@ -29,3 +29,9 @@ def test_loop_figures_need_every_code(tmp_path):
     record.write_text("loop figure code  0  1.0\nloop figure code  2  1.2\n")
     with pytest.raises(plots.PlotError):
         plots.loop_figures(record)
+
+
+def test_signoff_values_skip_the_header(tmp_path):
+    record = tmp_path / "values.csv"
+    record.write_text("# generated\nrow,where,value,unit,netlist\ntrim_margin,tt,8.0,,schematic\n")
+    assert plots.signoff_values(record) == {("trim_margin", "tt"): 8.0}
