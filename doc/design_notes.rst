@@ -468,3 +468,17 @@ that then drives U positive and fires the loop. A faster core therefore
 needs the input pair's VXC to settle first, or a wake signal that also waits
 for DP - DN to settle. Neither lies inside detector_core, so the core is
 unchanged and the row stays open.
+
+1.29 Offset-loop stability bench on a second operating point
+------------------------------------------------------------
+After the amplifier's wake-up of note 1.25, the stability bench at ss_cold
+stopped with no unity crossing of the offset loop (sign-off runs at 923f693
+and c61ab94, schematic). Its AC analysis took the operating point that gmin
+stepping found, with HOLD at 0.95 V, VYP at 0.32 V and VYN at 0.71 V, where
+the loop gain at low frequency is -34.5 dB. An operating point taken first
+with an explicit op, as the trim bench does, gives VY's offset of -5 mV at
+the same corner, and the cold-start bench converges from a hold capacitor at
+VDD there, so the second point is not where the macro runs. The bench now
+starts HOLD at half the supply as a nodeset, and the loop measures 89.5 deg
+with 30.2 dB at low frequency at ss_cold (signoff sim of the stability bench
+at each corner, schematic), as before the wake-up.

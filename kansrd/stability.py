@@ -8,6 +8,7 @@ import sys
 from . import bench
 
 MOS = re.compile(r"sg13_lv_[np]mos", re.IGNORECASE)
+HOLD_START = 0.5
 
 # loop, cell, gate net driven by the loop's high-impedance output
 LOOPS = {
@@ -111,7 +112,14 @@ def margin(setup, loop):
     ] + bench.static_lines(vdd) + [
         "RSP INP 0 50",
         "RSN INN 0 50",
-    ] + probe_lines(node) + [".control", "set num_threads=1"] + analysis_lines(node) + [".endc", ".end"]
+    ] + probe_lines(node) + [
+        # With the amplifier's wake-up in place, gmin stepping at ss_cold
+        # found a second operating point, with HOLD at 0.95 V and VY at
+        # -0.39 V, where the loop gain is below one. The hold node is
+        # started near its cancelling value so that the loop is measured
+        # about its working point.
+        f".nodeset v(xdut.xamp.hold)={HOLD_START * vdd:.4g}",
+        ".control", "set num_threads=1"] + analysis_lines(node) + [".endc", ".end"]
     text = bench.run_ngspice(folder, "\n".join(lines) + "\n")
     if read_value(text, "loop_dc_db") <= 0:
         raise StabilityError(f"{loop} loop gain is below 1 at low frequency")
