@@ -126,6 +126,37 @@ signoff/pending with its reason.
 
 .. include:: records/characteristics.rst
 
+A row whose bench gave no value at one corner has no figures in that run's
+table. Their figures at the other corners are taken from the same run's bench
+logs, and those of the stability bench, which was mended after that run
+(design note 1.29), from ``signoff sim`` of the stability bench at each
+corner on the schematic. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row, source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ready, bench logs of the sign-off run
+     - 29.58 ns
+     - no detection
+     - 11.95 ns
+   * - cold_start (reported), deck logs of the sign-off run
+     - 225 us
+     - 353 us
+     - not measured
+   * - cmfb_stability, signoff sim after note 1.29
+     - 73.1 deg
+     - 76.7 deg
+     - 74.2 deg
+   * - offset_loop_stability, signoff sim after note 1.29
+     - 89.3 deg
+     - 89.5 deg
+     - 89.4 deg
+
 Transistors are silent in ngspice's transient, so the quiet and threshold
 figures rest on the 8 mV input noise record alone. The loop's own device
 noise is an estimate from .noise with the loop open (166 to 210 nV/√Hz at
@@ -134,7 +165,8 @@ back-off of the trim holds at ss_cold only.
 
 The drawn core changes the loop, as the record of the macro's benches on the
 extracted core shows (``make extracted-macro``, extracted core with the other
-blocks schematic). Its figures are listed below.
+blocks schematic, 25 ps steps, before the amplifier's wake-up of design note
+1.25). Its figures are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -482,3 +482,14 @@ VDD there, so the second point is not where the macro runs. The bench now
 starts HOLD at half the supply as a nodeset, and the loop measures 89.5 deg
 with 30.2 dB at low frequency at ss_cold (signoff sim of the stability bench
 at each corner, schematic), as before the wake-up.
+
+The same second point shows in the mismatch samples. In the sign-off run at
+c61ab94, samples 4 and 7 of the trim bench start with the offset loop at its
+limit and VY at +183 and -103 mV (doc/records/mismatch_samples.txt), where
+the run before the wake-up (at 7e13c86) gave -7 and -13 mV. In sample 4 an op
+with HOLD started at half the supply still ends with HOLD at VDD, so there
+the offset at DP - DN (+72 mV) is beyond the loop's range, not only the op's
+choice. Sample 4 still trims to code 10 and stays quiet for 180 ns, and
+sample 7 fires after 40 ns as before. The cause of the lost range with the
+wake-up has not been found, and the mismatch rows stay open.
+
