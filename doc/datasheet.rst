@@ -202,15 +202,16 @@ blocks schematic, 25 ps steps, before the amplifier's wake-up of design note
 
 The trim acts on ratios only. TRIM[3:2] short segments of the amplifier's
 degeneration ladder and set B, and TRIM[1:0] switch SQ2 slices between U and
-the reference gate and set k, so the loop figure 4σ²A²gκ²kB² steps by 9 to
+the reference gate and set k, so the loop figure 4σ²A²gκ²kB² steps by 8.8 to
 14.5% a code over a range of more than 5 at every corner. The curves below
-come from ``make blocks`` (schematic).
+come from ``make blocks`` (schematic, before the amplifier's wake-up of
+design note 1.25, which changes B by about 1%).
 
 .. image:: plot_loop_figure.png
    :width: 420px
 
-The procedure is Python (kansrd/trim.py) and drives the simulator or the test
-equipment through a probe. After a reset of 10 ns it applies the trim noise
+The procedure is Python (kansrd/trim.py) and calls a probe function, which
+the benches implement with a simulation of the macro. After a reset of 10 ns it applies the trim noise
 record (8 mV rms) for 120 ns and reports whether OUT stayed low. It tests the
 code bits from the MSB down, keeps each bit for which OUT stayed low, then
 backs off one code and returns it. If no bit was kept, code 0 is probed as
