@@ -378,7 +378,8 @@ simulations of the same corner, with g and k as secants over the burst's
 level and the regeneration swing, and compares the model's detection time of
 a 40 mV burst with the macro's at the trimmed code (row model_agreement in
 section 4). ``make sweeps`` runs the model alone, and every figure of its
-records comes from the model.
+records comes from the model, with parameters from the block and fit records
+made before the amplifier's wake-up of design note 1.25.
 
 .. image:: plot_detection_time.png
    :width: 420px
