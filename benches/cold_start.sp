@@ -49,9 +49,9 @@ save v(xdut.vyp) v(xdut.vyn) v(vdd) v(cnt)
 stop when v(cnt) > 4
 let done = 0
 
-tran 10n 2m 0 200n
+tran 10n 1m 0 200n
 let finish = time[length(time)-1]
-if finish < 1.999m
+if finish < 0.999m
   echo cold start from 0 V: OUT toggled four times by $&finish s, no settling time
 else
   let avy = abs(v(xdut.vyp)-v(xdut.vyn))
@@ -66,9 +66,9 @@ alter VIC dc = $&high
 * ngspice keeps the first run's stop condition met, so the second run goes
 * without one
 delete all
-tran 10n 2m 0 200n
+tran 10n 1m 0 200n
 let finish = time[length(time)-1]
-if finish < 1.999m
+if finish < 0.999m
   echo cold start from VDD: OUT toggled four times by $&finish s, no settling time
 else
   let avy = abs(v(xdut.vyp)-v(xdut.vyn))

@@ -103,7 +103,19 @@ samples, is given below.
      - 385
 
 The 30 ps step, six threshold runs instead of seven and a cold start of
-2 ms instead of 4 ms were then taken. MEASURED_AFTER
+2 ms instead of 4 ms were then taken. The sign-off on a clean clone of commit
+c61ab94 took 8,612 CPU seconds and 1,361 s of wall time, and ``bash .ci/run``
+on a clean clone of commit b685894 printed 9,270 CPU seconds (154.5
+CPU-minutes) and 1,772 s of wall time, over the budget of 150 CPU-minutes and
+over 25 minutes of wall time.
+
+The mismatch samples were then cut to what their rows judge: the trim bench
+skips the detection run in a sample, and the loop-gain bench runs only the
+code-8 squarer and amplifier runs there, which leaves SQ2's symmetry and the
+offsets. The cold start runs 1 ms, about three times the longest settling
+measured (353 us at ss_cold). These cuts were not measured in a whole run
+before the closing CI run, whose printed CPU and wall time are the figures
+that count.
 
 5. Bench settings
 =================

@@ -194,11 +194,39 @@ def summary(common, squarer, amplifier, figures):
     }
 
 
+def sample_figures(setup):
+    """SQ2's symmetry and the offsets of one mismatch sample, at code 8 only.
+
+    The mismatch rows judge these alone, so a sample skips the other trim
+    codes' squarer and amplifier runs.
+    """
+    common = coupling_and_input(setup)
+    squarer = squarer_gains(setup, 0)
+    b_untrimmed = amplifier_gain(setup, UNTRIMMED_MSB)["b"]
+    kappa = common["kappa"]
+    return {
+        "a": common["a"],
+        "b_code8": b_untrimmed,
+        "g_per_v": squarer["g"],
+        "k_per_v": squarer["k"],
+        "kappa": kappa,
+        "u_star_mv": 1e3 / (kappa * b_untrimmed * squarer["k"]),
+        "sq2_full_mv": squarer["full"] * 1e3,
+        "sq2_asymmetry_pct": squarer["odd"],
+        "sq2_linear_gain": kappa * b_untrimmed * squarer["slope"],
+        "dp_dn_offset_mv": common["offset"],
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kansrd.loopgain")
     parser.parse_args(argv)
     try:
         setup = bench.Setup()
+        if setup.sample:
+            for name, value in sample_figures(setup).items():
+                print(f"{name} = {value:.4g}")
+            return 0
         common, squarer, amplifier, figures = loop_table(setup)
         values = summary(common, squarer, amplifier, figures)
     except (bench.BenchError, LoopError, ValueError) as error:

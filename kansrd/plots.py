@@ -90,7 +90,7 @@ def signoff_values(path):
 
 def samples(path):
     rows = table_after(Path(path).read_text().splitlines(), ["sample", "code"], 6)
-    return [[float(word) for word in row] for row in rows]
+    return [[None if word == "-" else float(word) for word in row] for row in rows]
 
 
 def save(figure, path):

@@ -120,3 +120,10 @@ def test_echoed_value_and_missing_name():
     assert bench.echoed(text, "offset_op_v") == pytest.approx(-7.5e-3)
     assert bench.echoed(text, "impedance_ohm") == pytest.approx(4068.1)
     assert bench.echoed(text, "vn_uv") is None
+
+
+def test_sample_only_with_a_seed(signoff_env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert not signoff_env().sample
+    monkeypatch.setenv("SIGNOFF_SEED", "17")
+    assert signoff_env().sample
