@@ -113,9 +113,11 @@ The mismatch samples were then cut to what their rows judge: the trim bench
 skips the detection run in a sample, and the loop-gain bench runs only the
 code-8 squarer and amplifier runs there, which leaves SQ2's symmetry and the
 offsets. The cold start runs 1 ms, about three times the longest settling
-measured (353 us at ss_cold). These cuts were not measured in a whole run
-before the closing CI run, whose printed CPU and wall time are the figures
-that count.
+measured (353 us at ss_cold). ``bash .ci/run`` on a clean clone of commit
+b0598fa, with these cuts, printed 8,336 CPU seconds (139 CPU-minutes) and
+1,429 s of wall time on this project's 8-core machine, within both budgets
+with about 7% to spare in CPU time. On 2 cores that is about 70 minutes of
+wall time.
 
 5. Bench settings
 =================
