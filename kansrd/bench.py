@@ -136,13 +136,13 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, sta
     lines += [
         ".control",
         "set num_threads=1",
-        "set filetype=ascii",
         "op",
         "let offset_v = v(xdut.vyp)-v(xdut.vyn)",
         "echo offset_op_v {$&offset_v}",
-        "write op.raw all",
-        "save v(out)",
     ]
+    if first_operating_point(setup, state):
+        lines += ["set filetype=ascii", "write op.raw all"]
+    lines += ["save v(out)"]
     if stop_on_rise:
         lines.append(f"stop when v(out) > {vdd / 2:.4g}")
     lines += [
@@ -153,6 +153,11 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, sta
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def first_operating_point(setup, state):
+    """True for the bench's first run from an operating point, whose nodes seed the rest."""
+    return setup.nodeset is None and state is None
 
 
 def hold_deck_text(setup, name, code, enable, reset, stop):
@@ -225,7 +230,7 @@ def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise, stat
     offset = echoed(text, "offset_op_v")
     if offset is None:
         raise BenchError(f"no operating point offset in {folder / 'run.log'}")
-    if setup.nodeset is None and state is None:
+    if first_operating_point(setup, state):
         setup.nodeset = macro_nodes(folder / "op.raw")
     # a run that stops on OUT's rise can end at its first point
     time, (out,) = measure.read_wrdata(folder / "wave.txt", min_rows=1 if stop_on_rise else 2)

@@ -165,25 +165,31 @@ def loop_table(setup):
     return common, squarer, amplifier, figures
 
 
-def summary(common, squarer, amplifier, figures):
-    """Figures of the loop, from the block runs of one corner or sample."""
+def code8_figures(common, squarer, b_untrimmed):
+    """Gains, U*, SQ2's symmetry and the offset at code 8."""
     kappa = common["kappa"]
-    b_untrimmed = amplifier[UNTRIMMED_MSB]["b"]
-    steps = [figures[i + 1] / figures[i] - 1 for i in range(15)]
     return {
         "a": common["a"],
-        "b": amplifier[0]["b"],
         "b_code8": b_untrimmed,
-        "g_per_v": squarer[0]["g"],
-        "k_per_v": squarer[0]["k"],
+        "g_per_v": squarer["g"],
+        "k_per_v": squarer["k"],
         "kappa": kappa,
-        "tau_ns": amplifier[0]["tau"] * 1e9,
-        "u_star_mv": 1e3 / (kappa * b_untrimmed * squarer[0]["k"]),
-        "sq2_full_mv": squarer[0]["full"] * 1e3,
-        "vy_full_v": squarer[0]["full"] * amplifier[0]["b"],
-        "sq2_asymmetry_pct": squarer[0]["odd"],
-        "sq2_linear_gain": kappa * b_untrimmed * squarer[0]["slope"],
+        "u_star_mv": 1e3 / (kappa * b_untrimmed * squarer["k"]),
+        "sq2_full_mv": squarer["full"] * 1e3,
+        "sq2_asymmetry_pct": squarer["odd"],
+        "sq2_linear_gain": kappa * b_untrimmed * squarer["slope"],
         "dp_dn_offset_mv": common["offset"],
+    }
+
+
+def summary(common, squarer, amplifier, figures):
+    """Figures of the loop, from the block runs of one corner."""
+    steps = [figures[i + 1] / figures[i] - 1 for i in range(15)]
+    return {
+        **code8_figures(common, squarer[0], amplifier[UNTRIMMED_MSB]["b"]),
+        "b": amplifier[0]["b"],
+        "tau_ns": amplifier[0]["tau"] * 1e9,
+        "vy_full_v": squarer[0]["full"] * amplifier[0]["b"],
         "loop_code0": figures[0],
         "loop_code7": figures[7],
         "loop_code8": figures[8],
@@ -200,22 +206,8 @@ def sample_figures(setup):
     The mismatch rows judge these alone, so a sample skips the other trim
     codes' squarer and amplifier runs.
     """
-    common = coupling_and_input(setup)
-    squarer = squarer_gains(setup, 0)
-    b_untrimmed = amplifier_gain(setup, UNTRIMMED_MSB)["b"]
-    kappa = common["kappa"]
-    return {
-        "a": common["a"],
-        "b_code8": b_untrimmed,
-        "g_per_v": squarer["g"],
-        "k_per_v": squarer["k"],
-        "kappa": kappa,
-        "u_star_mv": 1e3 / (kappa * b_untrimmed * squarer["k"]),
-        "sq2_full_mv": squarer["full"] * 1e3,
-        "sq2_asymmetry_pct": squarer["odd"],
-        "sq2_linear_gain": kappa * b_untrimmed * squarer["slope"],
-        "dp_dn_offset_mv": common["offset"],
-    }
+    return code8_figures(coupling_and_input(setup), squarer_gains(setup, 0),
+                         amplifier_gain(setup, UNTRIMMED_MSB)["b"])
 
 
 def main(argv=None):

@@ -240,25 +240,21 @@ def model_detect(folder, params, vdd, peak=bench.BURST_PEAK, stop=bench.DETECT_S
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def figure(name, value):
-    print(measure.format_figure(name, value))
-
-
 def print_fit(params, tau_small):
     for name in ("a", "b", "g", "k", "kappa"):
-        figure(name, params[name])
-    figure("tau_ns", params["tau"] / NS)
-    figure("tau_small_signal_ns", tau_small / NS)
-    figure("tau_b_ns", params["tau_b"] / NS)
-    figure("tau_slicer_ns", params["tau_slicer"] / NS)
-    figure("sq2_full_mv", params["d_full"] * 1e3)
+        bench.figure(name, params[name])
+    bench.figure("tau_ns", params["tau"] / NS)
+    bench.figure("tau_small_signal_ns", tau_small / NS)
+    bench.figure("tau_b_ns", params["tau_b"] / NS)
+    bench.figure("tau_slicer_ns", params["tau_slicer"] / NS)
+    bench.figure("sq2_full_mv", params["d_full"] * 1e3)
 
 
 def bench_model(setup):
     if not OSDI.is_file():
         raise bench.BenchError(f"missing {OSDI}, run make model")
     result = bench.find_code(setup)
-    figure("code", result.code)
+    bench.figure("code", result.code)
     macro, _ = bench.detect(setup, result.code, bench.BURST_PEAK)
     if macro is None or macro <= 0:
         raise bench.NoFigure(f"the macro gave no detection of the burst at code {result.code}")
@@ -270,16 +266,16 @@ def bench_model(setup):
     model = model_detect(setup.folder / f"{setup.runs:02d}_model_detect", params, setup.vdd)
     if model is None:
         raise bench.NoFigure("the model gave no detection of the burst")
-    figure("macro_detect_ns", macro)
-    figure("model_detect_ns", model)
-    figure("error_pct", 100 * abs(model - macro) / macro)
+    bench.figure("macro_detect_ns", macro)
+    bench.figure("model_detect_ns", model)
+    bench.figure("error_pct", 100 * abs(model - macro) / macro)
 
 
 def bench_fit(setup, corner):
     """The fit alone at the corner's trimmed code, for the records."""
     if corner not in TRIMMED_CODES:
         raise FitError(f"no trimmed code known at corner {corner!r}")
-    figure("code", TRIMMED_CODES[corner])
+    bench.figure("code", TRIMMED_CODES[corner])
     print_fit(*fit(setup, TRIMMED_CODES[corner]))
 
 
