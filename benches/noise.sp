@@ -16,7 +16,7 @@ En     sn     0      src    0     -0.5
 Rsp    sp     inp    50     noisy=0
 Rsn    sn     inn    50     noisy=0
 
-Xdut   inp inn vxp vxn vxc vbn vdd 0 input_pair
+Xdut   inp inn vxp vxn vxc 0 vbn vdd 0 input_pair
 
 * squarer load
 Vsq    sq     0      0.3

@@ -2,8 +2,8 @@
 * amplifier.sp  detector amplifier with offset-cancellation loop
 * ----------------------------------------------------------------------------
 
-.subckt amplifier DP DN VYP VYN VYC OUT EN RST RSTC D1P D1N D2P D2N D3P D3N VBN
-+ VBP VDD VSS
+.subckt amplifier DP DN VYP VYN VYC OUT EN RST RSTC WK D1P D1N D2P D2N D3P D3N
++ VBN VBP VDD VSS
 
 * ----------------------------------------------------------------------------
 * input pair and tails
@@ -86,21 +86,59 @@ XRDT  RDS   VBN   VSS   VSS  sg13_lv_nmos w=1u l=0.5u ng=1    $ one unit, 10 uA
 XRDL  RDB   VBP   VDD   VDD  sg13_lv_pmos w=0.5u l=0.5u ng=1  $ a quarter unit, 2.5 uA
 XRDU  RDB   EN    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum, RDB starts high at enable
 
-* wake, WK = EN low or DP and DN not ready
+* wake delay
+* After a short power-down DP and DN have not fallen, so RDB reports ready at
+* once while the core's cascode gates and VXC are still on their way back.
+* EDB keeps WK high for about 15 ns after EN rises, whatever the power-down.
+XDLR  EN    ED    VSS        rppd w=0.5u l=193u b=0           $ 100k, with XDLC 22 ns
+XDLC  ED    VSS              cap_cmim w=12u l=12u             $ 0.22 pF, half-supply crossing 15 ns after EN
+XDLS  ED    ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ empties XDLC within a few ns of EN falling
+XDLN  EDB   ED    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XDLP  EDB   ED    VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
+
+* squarer load precharge
+* Powered down, the core's stack leaks to VSS, and from there the loads' spare
+* current lifts it at about 25 mV/ns, far too slowly. For about 8 ns after EN
+* rises PRB lifts DP and DN to about one threshold below VDD, which leaves
+* WK's delay to let DP - DN settle. PRB stays low while powered down, where
+* the lifted stack would leak through the off tails.
+XPRR  EN    PD    VSS        rppd w=0.5u l=96u b=0            $ 50k, with XPRC 11 ns
+XPRC  PD    VSS              cap_cmim w=12u l=12u             $ 0.22 pF, half-supply crossing 8 ns after EN
+XPRS  PD    ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ empties XPRC within a few ns of EN falling
+XPRN  PRB   PD    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NOR, minimum
+XPRM  PRB   ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NOR, minimum
+XPRQ  PRM   ENB   VDD   VDD  sg13_lv_pmos w=4u l=0.13u ng=1   $ NOR, series pair driving both followers' gates
+XPRP  PRB   PD    PRM   VDD  sg13_lv_pmos w=4u l=0.13u ng=1   $ NOR, series pair driving both followers' gates
+XFDP  VDD   PRB   DP    VSS  sg13_lv_nmos w=10u l=0.5u ng=2   $ follower, 1.8 mV sigma against its twin
+XFDN  VDD   PRB   DN    VSS  sg13_lv_nmos w=10u l=0.5u ng=2   $ follower, 1.8 mV sigma against its twin
+
+* wake, WK = EN low or the delay running or DP and DN not ready
 * RDB stays low in normal operation, where the squarer's common-mode loop holds
 * DP and DN near 0.63 VDD, so WK only rises with the power-down and the wake.
 XWK1  WKB   ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
-XWK2  WKB   RDB   VSS   VSS  sg13_lv_nmos w=1u l=0.5u ng=1    $ threshold near mid-supply against the PMOS pair
-XWK3  WKM   ENB   VDD   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
-XWK4  WKB   RDB   WKM   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
+XWK2  WKB   RDB   VSS   VSS  sg13_lv_nmos w=1u l=0.5u ng=1    $ threshold near mid-supply against the PMOS stack
+XWK7  WKB   EDB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XWK3  WKM   ENB   VDD   VDD  sg13_lv_pmos w=3u l=0.13u ng=1   $ stack of three, three times the width
+XWK8  WKE   EDB   WKM   VDD  sg13_lv_pmos w=3u l=0.13u ng=1   $ stack of three, three times the width
+XWK4  WKB   RDB   WKE   VDD  sg13_lv_pmos w=3u l=0.13u ng=1   $ stack of three, three times the width
 XWK5  WK    WKB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
 XWK6  WK    WKB   VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
 
-* RSTC = RST or WK, the core's clamp control
+* clamp hold after the wake
+* Once the VY short opens, VY takes 10 to 20 ns to reach its offset-cancelled
+* level, and U would follow every millivolt of that. KHB keeps the clamps shut
+* for about 20 ns after WK falls, so U starts from a settled VY.
+XKHR  WKB   KH    VSS        rppd w=0.5u l=193u b=0           $ 100k, with XKHC 29 ns
+XKHC  KH    VSS              cap_cmim w=14u l=14u             $ 0.29 pF, half-supply crossing 20 ns after WK falls
+XKHS  KH    WK    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ empties XKHC while WK is high
+XKHN  KHB   KH    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XKHP  KHB   KH    VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
+
+* RSTC = RST or KHB, the core's clamp control
 XRC1  RCB   RST   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
-XRC2  RCB   WK    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XRC2  RCB   KHB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
 XRC3  RCM   RST   VDD   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
-XRC4  RCB   WK    RCM   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
+XRC4  RCB   KHB   RCM   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ stacked pair, twice the width
 XRC5  RSTC  RCB   VSS   VSS  sg13_lv_nmos w=1u l=0.13u ng=1   $ drives the core's clamp logic
 XRC6  RSTC  RCB   VDD   VDD  sg13_lv_pmos w=2u l=0.13u ng=1   $ drives the core's clamp logic
 

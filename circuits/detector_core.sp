@@ -25,8 +25,8 @@ XQ1CN  DN    VCAS  XN    VSS  sg13_lv_nmos w=144u  l=0.4u  ng=24  $ low VGS at 1
 XQ1CP  DP    VCAS  XP    VSS  sg13_lv_nmos w=144u  l=0.4u  ng=24  $ low VGS at 190 uA
 
 * cascode gate rides on S1, so the pair keeps its drain margin as VXC moves
-XQ1D   VCAS  VCAS  S1    VSS  sg13_lv_nmos w=1.25u l=2u    ng=1   $ sets the pair VDS, 30 mV into triode at ss_cold
-XQ1B   VCAS  VBP   VDD   VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1   $ half unit, 5 uA into S1
+XQ1D   VCAS  VCAS  S1    VSS  sg13_lv_nmos w=5u    l=2u    ng=4   $ sets the pair VDS, 30 mV into triode at ss_cold
+XQ1B   VCAS  VBP   VDD   VDD  sg13_lv_pmos w=4u    l=0.5u  ng=4   $ two units, 20 uA into S1, slews 1 pF of gate at enable
 
 * ----------------------------------------------------------------------------
 * SQ2, squares U = GP - GN
@@ -72,8 +72,8 @@ XLCN   PCN   VCMG  VDD   VDD  sg13_lv_pmos w=24u   l=0.5u  ng=6   $ three CMFB d
 * voltage far above that. Plain 1 um devices halved the gain and tau.
 XLKP   DP    VPC   PCP   VDD  sg13_lv_pmos w=192u  l=0.4u  ng=48  $ low VSG at 190 uA
 XLKN   DN    VPC   PCN   VDD  sg13_lv_pmos w=192u  l=0.4u  ng=48  $ low VSG at 190 uA
-XLKD   VPC   VPC   VDD   VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1   $ high density, sets the source VSD
-XLKB   VPC   VBN   VSS   VSS  sg13_lv_nmos w=1u    l=0.5u  ng=1   $ one unit, 10 uA
+XLKD   VPC   VPC   VDD   VDD  sg13_lv_pmos w=4u    l=0.5u  ng=4   $ high density, sets the source VSD
+XLKB   VPC   VBN   VSS   VSS  sg13_lv_nmos w=4u    l=0.5u  ng=4   $ four units, 40 uA, slews 1.4 pF of gate at enable
 
 XRHP   DP    DM    VSS   rppd w=1u    l=18u   b=0                  $ R_half, sets g, k and tau
 XRHN   DN    DM    VSS   rppd w=1u    l=18u   b=0                  $ R_half, sets g, k and tau

@@ -2,7 +2,7 @@
 * input_pair.sp  AC-coupled resistively loaded input pair
 * ----------------------------------------------------------------------------
 
-.subckt input_pair INP INN VXP VXN VXC VBN VDD VSS
+.subckt input_pair INP INN VXP VXN VXC WK VBN VDD VSS
 
 * gate bias
 * The drop across XRGB is kept near 20 mV. The coupling capacitors' common-mode
@@ -29,6 +29,18 @@ XRLN   VDD   VXN   VSS   rppd w=2u l=4.1u b=0       $ 550 ohm keeps VX above 0.7
 XRAP   VXP   VXC   VSS   rppd w=0.5u l=48u b=0      $ 25k, light on VX
 XRAN   VXN   VXC   VSS   rppd w=0.5u l=48u b=0      $ 25k, light on VX
 XCXC   VXC   VSS   cap_cmim w=10u l=10u              $ 150 fF, 84 uV ripple
+
+* wake short
+* Powered down, VX and VXC sit at VDD. At enable VX falls 0.31 V within a
+* nanosecond but VXC follows through the averager, and SQ1 turns every
+* millivolt between them into tens of millivolts at DP - DN. So VXC is tied to VXP
+* and VXN while WK is high.
+XWKI   WKB   WK    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+XWKJ   WKB   WK    VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1    $ minimum
+XSPN   VXP   WK    VXC   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum, little charge onto VXC at release
+XSPP   VXP   WKB   VXC   VDD  sg13_lv_pmos w=1u l=0.13u ng=1    $ minimum, little charge onto VXC at release
+XSNN   VXN   WK    VXC   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum, little charge onto VXC at release
+XSNP   VXN   WKB   VXC   VDD  sg13_lv_pmos w=1u l=0.13u ng=1    $ minimum, little charge onto VXC at release
 
 * wire loads
 XCWGB  GB    VSS   cparasitic c=5f

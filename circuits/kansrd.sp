@@ -3,11 +3,11 @@
 * ----------------------------------------------------------------------------
 .subckt kansrd INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT VDD VSS
 XBIAS  EN VBN VBP VDD VSS bias
-XIN    INP INN VXP VXN VXC VBN VDD VSS input_pair
+XIN    INP INN VXP VXN VXC WK VBN VDD VSS input_pair
 XCORE  VXP VXN VXC VYP VYN VYC OUT RSTC EN DP DN GP GN GR VB2 S0P S0N S1P S1N
 +      VBN VBP VDD VSS detector_core
-XAMP   DP DN VYP VYN VYC OUT EN RST RSTC D1P D1N D2P D2N D3P D3N VBN VBP VDD
-+      VSS amplifier
+XAMP   DP DN VYP VYN VYC OUT EN RST RSTC WK D1P D1N D2P D2N D3P D3N VBN VBP
++      VDD VSS amplifier
 XTRIM  TRIM3 TRIM2 TRIM1 TRIM0 GP GN GR S0P S0N S1P S1N D1P D1N D2P D2N D3P D3N
 +      VDD VSS trim_dac
 XSLICE VYP VYN EN OUT VBN VBP VDD VSS slicer
@@ -47,6 +47,7 @@ XCW24  D3N   VSS cparasitic c=3f
 * slicer output, also the clamp and offset-rate control
 XCW7   OUT   VSS cparasitic c=15f
 
-* clamp control, amplifier to core
+* clamp control, amplifier to core, and wake, amplifier to input pair
 XCW25  RSTC  VSS cparasitic c=5f
+XCW26  WK    VSS cparasitic c=10f
 .ends kansrd

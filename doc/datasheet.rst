@@ -165,8 +165,8 @@ back-off of the trim holds at ss_cold only.
 
 The drawn core changes the loop, as the record of the macro's benches on the
 extracted core shows (``make extracted-macro``, extracted core with the other
-blocks schematic, 25 ps steps, before the amplifier's wake-up of design note
-1.25). Its figures are listed below.
+blocks schematic, 25 ps steps, before the wake-up of design notes 1.25 and
+1.30). Its figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +204,8 @@ The trim acts on ratios only. TRIM[3:2] short segments of the amplifier's
 degeneration ladder and set B, and TRIM[1:0] switch SQ2 slices between U and
 the reference gate and set k, so the loop figure 4σ²A²gκ²kB² steps by 8.8 to
 14.5% a code over a range of more than 5 at every corner. The curves below
-come from ``make blocks`` (schematic, before the amplifier's wake-up of
-design note 1.25, which changes B by about 1%).
+come from ``make blocks`` (schematic, before the wake-up of design notes 1.25
+and 1.30; the first changes B by about 1%).
 
 .. image:: plot_loop_figure.png
    :width: 420px
@@ -241,6 +241,11 @@ reference are off, OUT is held low and the offset loop's hold capacitor keeps
 its charge, so that no cancellation is needed after power-up. RST must be
 high whenever EN rises and stay high for 25 ns after it, which lets the bias
 settle and the coupling nodes return to their bias before the loop closes.
+The macro also holds the loop open itself after EN rises. It ties VY and VXC
+to their common modes for at least about 15 ns, or longer until the squarer
+load is up, and keeps SQ2's gates clamped for about 20 ns after that, so the
+loop closes about 41 ns after EN at tt (scratch run after a 50 ns power-down,
+schematic), whatever the lengths of the power-down and of RST.
 Any later reset lasts at least 25 ns (four integration time constants). OUT
 rises once for each burst, stays high while the burst lasts and falls once VY
 decays below the slicer's falling level. While OUT is high, SQ2's gates are
@@ -267,6 +272,9 @@ The timing requirements and the guaranteed figures are listed below.
    * - Enable to ready
      - 50 ns
      - ready
+   * - Loop closed by the macro after EN rises, tt
+     - about 41 ns
+     - design
    * - Burst onset to OUT high, 40 mV
      - at most 30 ns
      - detect
@@ -379,7 +387,7 @@ level and the regeneration swing, and compares the model's detection time of
 a 40 mV burst with the macro's at the trimmed code (row model_agreement in
 section 4). ``make sweeps`` runs the model alone, and every figure of its
 records comes from the model, with parameters from the block and fit records
-made before the amplifier's wake-up of design note 1.25.
+made before the wake-up of design notes 1.25 and 1.30.
 
 .. image:: plot_detection_time.png
    :width: 420px
@@ -401,7 +409,7 @@ integrating and coupling capacitors with their resistors, the discharge
 network and the clamps) is drawn by a klayout.db script with the kit's
 PCells, in common centroid. SQ1 and SQ2 are interdigitated with dummies at
 each row end, and the capacitors and resistors of each matched pair are split
-in halves. The cell measures 263.7 um by 293.2 um (76,754 um²). It passes the
+in halves. The cell measures 263.7 um by 294.8 um (77,176 um²). It passes the
 kit's DRC, LVS against the schematic and the CMFB phase-margin row on its own
 extracted netlist. The other blocks are not drawn.
 

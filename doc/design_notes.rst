@@ -493,3 +493,62 @@ choice. Sample 4 still trims to code 10 and stays quiet for 180 ns, and
 sample 7 fires after 40 ns as before. The cause of the lost range with the
 wake-up has not been found, and the mismatch rows stay open.
 
+
+1.30 Wake-up sequence after short and long power-downs
+------------------------------------------------------
+Scratch runs of the macro with EN low for 50 ns and RST released 30 ns after
+EN (tt, code 8, schematic, internal nodes saved) found the cause of the false
+regenerations of note 1.27. After so short a power-down DP and DN have not
+fallen, so the ready detector let WK fall 3 ns after EN. VXC, which sits at
+VDD while powered down and follows VX only through the 25 kohm averager, was
+then still 70 mV above VX's common mode, SQ1 turned that into -240 mV at
+DP - DN, and VY swung to -640 mV and was still recovering when RST fell.
+After the 1 ms power-down (enable bench, tt) the core's stack had leaked to
+about 0.13 V and rose at about 25 mV/ns, the loads' spare current into about
+5 pF, and the PMOS and NMOS cascode gates slewed 1.4 pF and 1.2 pF from
+10 uA and 5 uA. U then followed VY's settling after release, which fired
+the loop at ff_hot about 19 ns after RST fell.
+
+The wake-up is now a fixed sequence:
+
+* The cascode gate biases carry four times the current at the same density
+  (XLKD and XLKB 40 uA, XQ1B and XQ1D 20 uA), 45 uA in all.
+* While WK is high, VXC is tied to VXP and VXN in the input pair.
+* WK stays high for at least about 15 ns after EN rises (an rppd and cap_cmim
+  delay), and longer while the ready detector sees DP and DN low.
+* For about 8 ns after EN rises, two matched NMOS followers lift DP and DN to
+  about one threshold below VDD. They are off while powered down, where the
+  lifted stack raised the powered-down current at ff_hot from 2.16 uA to
+  2.95 uA.
+* RSTC stays high for about 20 ns after WK falls, so VY reaches its
+  offset-cancelled level before U is released.
+
+The 50 ns case is now quiet for 200 ns after release (scratch run, tt, code
+9). The sign-off benches of the branch (signoff sim, one corner each,
+schematic) give the figures below.
+
+=========================  ==================  ===================
+Figure                     Before              After
+=========================  ==================  ===================
+ready tt                   29.58 ns            8.43 ns
+ready ss_cold              no detection        18.84 ns
+ready ff_hot               11.95 ns            8.59 ns
+system bit errors, tt      1                   0
+system OUT rises, tt       4                   2
+powerdown current ff_hot   2.16 uA             2.20 uA
+detect tt                  9.44 ns             10.13 ns
+trimmed code tt            8                   9
+=========================  ==================  ===================
+
+The stronger cascode biases cost the CMFB loop about 8 deg. The extracted
+core gives 64.1, 68.4 and 65.53 deg at tt, ss_cold and ff_hot against 72.76,
+76.27 and 73.68 deg before (``signoff run signoff/detector_core.toml``), which
+is still above the 60 deg budget, and it passes DRC and LVS with the four
+bias devices drawn in four fingers each.
+
+The netlist change also drew a new set of mismatch samples, although SQ2 is
+unchanged: every sample's figures moved. Row sq2_symmetry, met at 0.082 at most in
+the earlier draw, reads 0.1165 in sample 10 of the new one (loopgain bench,
+tt). With SQ2's 24 um2 devices (1.1 mV sigma each) and U* of 59 mV the
+linear loop gain has a sigma near 0.05, so ten samples exceed 0.1 about half
+the time. The row is listed in signoff/pending until SQ2 is larger.

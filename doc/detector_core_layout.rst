@@ -15,7 +15,7 @@ Detector core layout
 The core is drawn by layout/detector_core.py through klayout.db with the
 kit's PCells (SG13_dev nmos, pmos, rppd, cmim, ptap1 and ntap1). ``make
 layout`` writes build/layout/detector_core.gds, which is never committed. The
-cell measures 263.7 um by 293.2 um (76,754 um², the figure
+cell measures 263.7 um by 294.8 um (77,176 um², the figure
 detector_core.area_um2). Its width is set by the five coupling capacitors of
 31.6 um side in one row.
 
@@ -42,9 +42,10 @@ The rows are listed below from the bottom of the cell.
 |            |                                   | CB, CR, CH, CL                          |
 +------------+-----------------------------------+-----------------------------------------+
 | nswitch    | ``t MN t CBAJ t DEKF t LGHI t     | discharge sinks, NMOS clamps, NOR and   |
-|            | OPQ t``                           | driver NMOS, MRS, LKB                   |
+|            | OPQQQQ t``                        | driver NMOS, MRS, LKB in 4 fingers      |
 +------------+-----------------------------------+-----------------------------------------+
-| tails      | ``t xABAx t xCx t xDx t E t``     | Q1T around Q2T; MB2, MB4, Q1D           |
+| tails      | ``t xABAx t xCx t xDx t EEEE t``  | Q1T around Q2T; MB2, MB4, Q1D in 4      |
+|            |                                   | fingers                                 |
 +------------+-----------------------------------+-----------------------------------------+
 | squarers   | ``t xEF t ACBD t KMGI OQPR t RPQO | SQ2 ballast outside, SQ2 base pairs,    |
 |            | JHNL t DBCA t FEx t``             | SQ2 slices, SQ1 in the middle           |
@@ -56,13 +57,14 @@ The rows are listed below from the bottom of the cell.
 +------------+-----------------------------------+-----------------------------------------+
 | cmfb       | ``t xABBAx t xCx t``              | MC1, MC2; MCT                           |
 +------------+-----------------------------------+-----------------------------------------+
-| pcascode   | ``t xABBA t ABBAx t C t``         | LKP, LKN; LKD                           |
+| pcascode   | ``t xAB t BA t AB t BAx t CCCC    | LKP, LKN; LKD in 4 fingers              |
+|            | t``                               |                                         |
 +------------+-----------------------------------+-----------------------------------------+
 | load       | ``t xACBDDBCAx t xEFFEx t G t``,  | LFP, LFN and LCP, LCN as one quad; MC3, |
 |            | flipped                           | MC4; MCU                                |
 +------------+-----------------------------------+-----------------------------------------+
 | pswitch    | ``t PQ t MN t CBAJ t DEKF t LGHI  | discharge sources, PMOS clamps, NOR and |
-|            | t O t R t``                       | driver PMOS, MB1, MB3, Q1B              |
+|            | t O t RRRR t``                    | driver PMOS, MB1, MB3, Q1B in 4 fingers |
 +------------+-----------------------------------+-----------------------------------------+
 
 SQ1 and SQ2 share one row with a common centroid. Every split device of SQ1
@@ -124,8 +126,8 @@ input pair. The schematic carries no estimated wire loads, because the drawn
 core takes its wiring from extraction.
 
 The results of ``signoff run signoff/detector_core.toml`` are given in the
-table below, from the run of the retuned core's drawing. The whole run takes
-about 1.5 minutes of wall time.
+table below, from the run of the drawing with the stronger cascode biases of
+design note 1.30. The whole run takes about 1.5 minutes of wall time.
 
 +---------------------+--------------------------------------------------------+
 | Check               | Result                                                 |
@@ -134,17 +136,19 @@ about 1.5 minutes of wall time.
 +---------------------+--------------------------------------------------------+
 | lvs                 | 95 devices and 23 ports match                          |
 +---------------------+--------------------------------------------------------+
-| pex                 | 1,907 fF of wiring                                     |
+| pex                 | 1,921 fF of wiring                                     |
 +---------------------+--------------------------------------------------------+
-| core_cmfb_stability | 72.76 deg at tt, 76.27 deg at ss_cold, 73.68 deg at    |
+| core_cmfb_stability | 64.1 deg at tt, 68.4 deg at ss_cold, 65.53 deg at      |
 |                     | ff_hot (extracted)                                     |
 +---------------------+--------------------------------------------------------+
 | cap_top_via_missing | caught by lvs                                          |
 +---------------------+--------------------------------------------------------+
 
 The same bench on the schematic of the earlier sizes gave 73.31, 72.48 and
-86.05 deg, and the drawn wiring cost at most 1.6 deg there. The cascoded load leaves the CMFB loop with margin above the
-architecture's budget of 60 deg at every corner.
+86.05 deg, and the drawn wiring cost at most 1.6 deg there. Before the
+cascode biases were made four times stronger (design note 1.30) the extracted
+core gave 72.76, 76.27 and 73.68 deg. The cascoded load leaves the CMFB loop
+with margin above the architecture's budget of 60 deg at every corner.
 
 Extracted wiring on the matched nets is listed below. It is wiring alone,
 without the devices' own capacitance. Each difference within a pair is under

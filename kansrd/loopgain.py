@@ -40,7 +40,7 @@ def core_body(vdd, lsb, msb, forced_gates=True):
     bits = {3: msb >> 1 & 1, 2: msb & 1, 1: lsb >> 1 & 1, 0: lsb & 1}
     lines = [
         "XBIAS EN VBN VBP VDD 0 bias",
-        "XIN SP SN VXR VXQ VXC VBN VDD 0 input_pair",
+        "XIN SP SN VXR VXQ VXC WK VBN VDD 0 input_pair",
         "RSP SP 0 50",
         "RSN SN 0 50",
         "VXD VXD 0 0",
@@ -49,7 +49,7 @@ def core_body(vdd, lsb, msb, forced_gates=True):
         "VU VU 0 0",
         "XCORE VXP VXN VXC VYP VYN VYC OUTL RSTC EN DP DN GP GN GR VB2 S0P S0N S1P S1N VBN VBP VDD 0"
         " detector_core",
-        "XAMP DP DN VYP VYN VYC OUTL EN RST RSTC D1P D1N D2P D2N D3P D3N VBN VBP VDD 0 amplifier",
+        "XAMP DP DN VYP VYN VYC OUTL EN RST RSTC WK D1P D1N D2P D2N D3P D3N VBN VBP VDD 0 amplifier",
         "XTRIM TRIM3 TRIM2 TRIM1 TRIM0 GP GN GR S0P S0N S1P S1N D1P D1N D2P D2N D3P D3N VDD 0 trim_dac",
         "XSLICE VYP VYN EN OUT VBN VBP VDD 0 slicer",
         "COUT OUT 0 20f",

@@ -34,8 +34,8 @@ Q1R2   nmos  XP    VXC   S1    VSS   56u    0.13u  8
 Q1T    nmos  S1    VBN   VSS   VSS   32u    0.5u   16
 Q1CN   nmos  DN    VCAS  XN    VSS   144u   0.4u   24
 Q1CP   nmos  DP    VCAS  XP    VSS   144u   0.4u   24
-Q1D    nmos  VCAS  VCAS  S1    VSS   1.25u  2u     1
-Q1B    pmos  VCAS  VBP   VDD   VDD   1u     0.5u   1
+Q1D    nmos  VCAS  VCAS  S1    VSS   5u     2u     4
+Q1B    pmos  VCAS  VBP   VDD   VDD   4u     0.5u   4
 
 Q2P    nmos  XN    GP    S2    VSS   48u    0.5u   8
 Q2N    nmos  XN    GN    S2    VSS   48u    0.5u   8
@@ -59,8 +59,8 @@ LCP    pmos  PCP   VCMG  VDD   VDD   24u    0.5u   6
 LCN    pmos  PCN   VCMG  VDD   VDD   24u    0.5u   6
 LKP    pmos  DP    VPC   PCP   VDD   192u   0.4u   48
 LKN    pmos  DN    VPC   PCN   VDD   192u   0.4u   48
-LKD    pmos  VPC   VPC   VDD   VDD   1u     0.5u   1
-LKB    nmos  VPC   VBN   VSS   VSS   1u     0.5u   1
+LKD    pmos  VPC   VPC   VDD   VDD   4u     0.5u   4
+LKB    nmos  VPC   VBN   VSS   VSS   4u     0.5u   4
 RHP    rppd  DP    DM                1u     18u
 RHN    rppd  DN    DM                1u     18u
 CIP    cmim  DP    VSS               24.9u  24.9u
@@ -144,10 +144,10 @@ ROWS = [
     ("bias",     False, "F JJJJJJJJJJ ABCDEEDCBAABCDEEDCBAABCDEEDCBAABCDEEDCBA KKKKLM GHI",
      dict(A="RBP", B="RBN", C="RBR1", D="RBR2", E="RBR3", F="CB", G="CR", H="CH", I="CL",
           J="RR2", K="RR1", L="RB3", M="RB0")),
-    ("nswitch",  False, "t MN t CBAJ t DEKF t LGHI t OPQ t",
+    ("nswitch",  False, "t MN t CBAJ t DEKF t LGHI t OPQQQQ t",
      dict(A="KP1", B="KP2", C="KP3", D="KR1", E="KR2", F="KR3", G="KN1", H="KN2", I="KN3",
           J="SPN", K="SRN", L="SNN", M="NR1", N="NR2", O="NI1", P="MRS", Q="LKB")),
-    ("tails",    False, "t xABAx t xCx t xDx t E t",
+    ("tails",    False, "t xABAx t xCx t xDx t EEEE t",
      dict(A="Q1T", B="Q2T", C="MB2", D="MB4", E="Q1D")),
     ("squarers", False, "t xEF t ACBD t KMGI OQPR t RPQO JHNL t DBCA t FEx t",
      dict(A="Q2P", B="Q2N", C="Q2R1", D="Q2R2", E="Q2WP", F="Q2WN",
@@ -159,11 +159,11 @@ ROWS = [
      dict(A="CIP", B="CIN", C="RHP", D="RHN")),
     ("cmfb",     False, "t xABBAx t xCx t",
      dict(A="MC1", B="MC2", C="MCT")),
-    ("pcascode", False, "t xAB t BA t AB t BAx t C t",
+    ("pcascode", False, "t xAB t BA t AB t BAx t CCCC t",
      dict(A="LKP", B="LKN", C="LKD")),
     ("load",     True,  "t xACBDDBCAx t xEFFEx t G t",
      dict(A="LFP", B="LFN", C="LCP", D="LCN", E="MC3", F="MC4", G="MCU")),
-    ("pswitch",  False, "t PQ t MN t CBAJ t DEKF t LGHI t O t R t",
+    ("pswitch",  False, "t PQ t MN t CBAJ t DEKF t LGHI t O t RRRR t",
      dict(A="JP1", B="JP2", C="JP3", D="JR1", E="JR2", F="JR3", G="JN1", H="JN2", I="JN3",
           J="SPP", K="SRP", L="SNP", M="NR3", N="NR4", O="NI2", P="MB1", Q="MB3", R="Q1B")),
 ]

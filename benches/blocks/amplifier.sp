@@ -54,9 +54,10 @@ XS1   d1p   g1    d1n   0     sg13_lv_nmos w=24u l=0.13u ng=8
 * ----------------------------------------------------------------------------
 * device under test and loads
 * ----------------------------------------------------------------------------
-XDUT  dp dn vyp vyn vyc out en rst rstc d1p d1n d2p d2n d3p d3n vbn vbp vdd
-+     0 amplifier
+XDUT  dp dn vyp vyn vyc out en rst rstc wk d1p d1n d2p d2n d3p d3n vbn vbp
++     vdd 0 amplifier
 XCRC  rstc  0     cparasitic c=5f
+XCWK  wk    0     cparasitic c=10f
 
 * SQ2 coupling capacitors into 150 fF of gate, slicer input and wire
 XCLP  vyp   lp    cap_cmim w=31.6u l=31.6u

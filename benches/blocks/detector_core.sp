@@ -32,7 +32,7 @@ Ep     sp     0      src    0     0.5
 En     sn     0      src    0     -0.5
 Rsp    sp     inp    50
 Rsn    sn     inn    50
-XIN    inp inn vxp vxn vxc vbn vdd 0 input_pair
+XIN    inp inn vxp vxn vxc 0 vbn vdd 0 input_pair
 
 * amplifier output stand-in, 4 kohm a side
 VYCM   ycm    0      DC {vyc} AC 0
@@ -62,7 +62,7 @@ IREF   0      xt.vref DC 0 AC 0
 * ----------------------------------------------------------------------------
 Rsp2   inp2   0      50
 Rsn2   inn2   0      50
-XIN2   inp2 inn2 vxr vxq vxc2 vbn vdd 0 input_pair
+XIN2   inp2 inn2 vxr vxq vxc2 0 vbn vdd 0 input_pair
 
 VXD    vxd    0      0
 BXP    vxp2   0      v = v(vxc2) + 0.5*v(vxd)

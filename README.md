@@ -133,11 +133,12 @@ give the cause of each.
 In short, the macro detects a 40 mV burst after trim within 30 ns and stays
 quiet on noise alone at every corner, its threshold after trim lies within
 20 to 40 mV, it rearms within 200 ns, both feedback loops are stable and the
-bias starts, and the model agrees with the macro's detection time within
-15% at every corner. Open are ready after the guaranteed power-down at
-ss_cold, the trimmed code at ff_hot and in the mismatch samples, the quiet
-time of four of the ten mismatch samples, the system run of the counter with
-the macro, and the macro's sign-off on the extracted core.
+bias starts, it is ready within 50 ns of enable after the guaranteed
+power-down, the model agrees with the macro's detection time within 15% at
+every corner, and the counter decodes one, zero and one from the transistor
+macro at tt. Open are the trimmed code at ff_hot and in the mismatch samples,
+the quiet time of five of the ten mismatch samples at tt, the SQ2 symmetry of
+one mismatch sample, and the macro's sign-off on the extracted core.
 
 ## 3 Use
 
