@@ -523,8 +523,20 @@ The wake-up is now a fixed sequence:
 * RSTC stays high for about 20 ns after WK falls, so VY reaches its
   offset-cancelled level before U is released.
 
-The 50 ns case is now quiet for 200 ns after release (scratch run, tt, code
-9). The sign-off benches of the branch (signoff sim, one corner each,
+After a 50 ns power-down WK now falls 18 ns and RSTC 41 ns after EN, and OUT
+stays low for the 200 ns after release (scratch run, tt, code 9).
+
+Two leaner variants were tried in a worktree (signoff sim, one corner each,
+schematic), to win back the simulation time of the added devices. In the
+first, the followers ran for the whole 15 ns delay from a gate on ED, the
+tail keepers of note 1.25 were removed and the input pair's switches took WK
+and WKB from the amplifier. It passed the enable bench at all three corners
+and the system bench, but the operating point of mismatch sample 2 of the
+trim bench at tt did not converge. The second also dropped the ready
+detector and set WK by the delay alone. It passed the enable bench at all
+three corners but fired once 55 ns after a release in the system bench. A
+first cut with PMOS switches alone on VXC left 8 mV on VXC at release and
+fired the loop at ff_hot. The circuit keeps the fuller sequence above. The sign-off benches of the branch (signoff sim, one corner each,
 schematic) give the figures below.
 
 =========================  ==================  ===================
