@@ -553,10 +553,18 @@ trimmed code tt            8                   9
 =========================  ==================  ===================
 
 The stronger cascode biases cost the CMFB loop about 8 deg. The extracted
-core gives 64.1, 68.4 and 65.53 deg at tt, ss_cold and ff_hot against 72.76,
-76.27 and 73.68 deg before (``signoff run signoff/detector_core.toml``), which
-is still above the 60 deg budget, and it passes DRC and LVS with the four
-bias devices drawn in four fingers each.
+core gives 64.19, 68.48 and 65.61 deg at tt, ss_cold and ff_hot against
+72.76, 76.27 and 73.68 deg before (``signoff run signoff/detector_core.toml``),
+which is still above the 60 deg budget, and it passes DRC and LVS with the
+four bias devices drawn in four fingers each.
+
+In the first CI run with the new sequence (clean clone of 766c9b9) the
+stability bench at ss_cold again found an operating point with HOLD at
+0.58 V and VY at -0.17 V, where the offset loop has no unity crossing, this
+time with gmin and source stepping both failing and the transient fallback
+taking over. The bench now also starts the wake logic (WK, WKB, RSTC, KH,
+KHB, RDB, ED, EDB, PD and PRB) at its enabled levels as a nodeset, and the
+loop then measures 91.3 deg at ss_cold (signoff sim, schematic).
 
 The netlist change also drew a new set of mismatch samples, although SQ2 is
 unchanged: every sample's figures moved. Row sq2_symmetry, met at 0.082 at most in

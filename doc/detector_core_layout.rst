@@ -138,7 +138,7 @@ design note 1.30. The whole run takes about 1.5 minutes of wall time.
 +---------------------+--------------------------------------------------------+
 | pex                 | 1,921 fF of wiring                                     |
 +---------------------+--------------------------------------------------------+
-| core_cmfb_stability | 64.1 deg at tt, 68.4 deg at ss_cold, 65.53 deg at      |
+| core_cmfb_stability | 64.19 deg at tt, 68.48 deg at ss_cold, 65.61 deg at    |
 |                     | ff_hot (extracted)                                     |
 +---------------------+--------------------------------------------------------+
 | cap_top_via_missing | caught by lvs                                          |

@@ -10,6 +10,20 @@ from . import bench
 MOS = re.compile(r"sg13_lv_[np]mos", re.IGNORECASE)
 HOLD_START = 0.5
 
+# wake-up logic in the enabled state, as fractions of VDD
+WAKE_LEVELS = {
+    "xdut.wk":        0,
+    "xdut.xamp.wkb":  1,
+    "xdut.rstc":      0,
+    "xdut.xamp.kh":   1,
+    "xdut.xamp.khb":  0,
+    "xdut.xamp.rdb":  0,
+    "xdut.xamp.ed":   1,
+    "xdut.xamp.edb":  0,
+    "xdut.xamp.pd":   1,
+    "xdut.xamp.prb":  0,
+}
+
 # loop, cell, gate net driven by the loop's high-impedance output
 LOOPS = {
     "cmfb": ("detector_core", "VCMG", "xcore"),
@@ -119,6 +133,10 @@ def margin(setup, loop):
         # started near its cancelling value so that the loop is measured
         # about its working point.
         f".nodeset v(xdut.xamp.hold)={HOLD_START * vdd:.4g}",
+        # After the wake-up of design note 1.30, gmin and source stepping at
+        # ss_cold ended with HOLD at 0.58 V and VY at -0.17 V unless the wake
+        # logic was started in its enabled state.
+        ".nodeset " + " ".join(f"v({net})={level * vdd:.4g}" for net, level in WAKE_LEVELS.items()),
         ".control", "set num_threads=1"] + analysis_lines(node) + [".endc", ".end"]
     text = bench.run_ngspice(folder, "\n".join(lines) + "\n")
     if read_value(text, "loop_dc_db") <= 0:
