@@ -119,6 +119,27 @@ b0598fa, with these cuts, printed 8,336 CPU seconds (139 CPU-minutes) and
 with about 7% to spare in CPU time. On 2 cores that is about 70 minutes of
 wall time.
 
+The wake-up sequence of design note 1.30 added 21 transistors and six
+passives to the macro's 254 transistors. The same 131 ns trim probe at tt and
+code 8, run on the circuits before and after it side by side, took 71.0 s
+and 75.7 s of CPU for the same 4,413 time points, 6.6% more a time point,
+and 53.3 s and 58.7 s when each ran alone, 10% more. The machine's own speed
+moved more than that during the day: the probe on the earlier circuits took
+38.0 s alone in the morning, before these CI runs, and 53 to 60 s alone
+around them. ``bash .ci/run`` on a clean clone of commit 766c9b9
+printed 11,612 CPU seconds and 2,135 s of wall time. The bench folders of
+that run showed that signoff starts the benches in the order of their rows,
+so the system bench, whose rows came last, started after 1,361 s and ran
+alone for its last 10 minutes. Its rows now stand ahead of the other project
+rows, and in the next run it started after 1,207 s and ended 134 s earlier.
+``bash .ci/run`` on a clean clone of that commit, 64750a7, printed
+11,925 CPU seconds (199 CPU-minutes) and 1,976 s of wall time, over both the
+budget of 150 CPU-minutes and 25 minutes of wall time. Scaled by the probe's
+own slowing of about 1.4, the run would have taken about 8,500 CPU seconds
+on the machine of the morning, an estimate that no run has confirmed. On 2
+cores 11,925 CPU seconds is about 100 minutes of wall time, under the 120
+minutes after which a CI run does not land.
+
 5. Bench settings
 =================
 

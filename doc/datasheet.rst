@@ -127,10 +127,10 @@ signoff/pending with its reason.
 .. include:: records/characteristics.rst
 
 A row whose bench gave no value at one corner has no figures in that run's
-table. Their figures at the other corners are taken from the same run's bench
-logs, and those of the stability bench, which was mended after that run
-(design note 1.29), from ``signoff sim`` of the stability bench at each
-corner on the schematic. They are listed below.
+table. The cold start is such a row, a reported one. At ff_hot the offset
+loop's settling from a hold capacitor at VDD gave no falling crossing of
+10 mV to measure. Its figures at the other corners come from the same run's
+deck logs and are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -140,22 +140,10 @@ corner on the schematic. They are listed below.
      - tt
      - ss_cold
      - ff_hot
-   * - ready, bench logs of the sign-off run
-     - 29.58 ns
-     - no detection
-     - 11.95 ns
    * - cold_start (reported), deck logs of the sign-off run
-     - 225 us
-     - 353 us
+     - 221 us
+     - 351 us
      - not measured
-   * - cmfb_stability, signoff sim after note 1.29
-     - 73.1 deg
-     - 76.7 deg
-     - 74.2 deg
-   * - offset_loop_stability, signoff sim after note 1.29
-     - 89.3 deg
-     - 89.5 deg
-     - 89.4 deg
 
 Transistors are silent in ngspice's transient, so the quiet and threshold
 figures rest on the 8 mV input noise record alone. The loop's own device
