@@ -8,10 +8,15 @@ import sys
 from . import bench
 
 MOS = re.compile(r"sg13_lv_[np]mos", re.IGNORECASE)
-HOLD_START = 0.5
 
-# wake-up logic in the enabled state, as fractions of VDD
-WAKE_LEVELS = {
+# Operating-point start, as fractions of VDD. With the amplifier's wake-up in
+# place, gmin stepping at ss_cold found a second operating point, with HOLD at
+# 0.95 V and VY at -0.39 V, where the loop gain is below one, so the hold node
+# starts near its cancelling value. After the wake-up of design note 1.30,
+# gmin and source stepping there ended with HOLD at 0.58 V and VY at -0.17 V
+# unless the wake logic also started in its enabled state.
+START_LEVELS = {
+    "xdut.xamp.hold": 0.5,
     "xdut.wk":        0,
     "xdut.xamp.wkb":  1,
     "xdut.rstc":      0,
@@ -127,16 +132,7 @@ def margin(setup, loop):
         "RSP INP 0 50",
         "RSN INN 0 50",
     ] + probe_lines(node) + [
-        # With the amplifier's wake-up in place, gmin stepping at ss_cold
-        # found a second operating point, with HOLD at 0.95 V and VY at
-        # -0.39 V, where the loop gain is below one. The hold node is
-        # started near its cancelling value so that the loop is measured
-        # about its working point.
-        f".nodeset v(xdut.xamp.hold)={HOLD_START * vdd:.4g}",
-        # After the wake-up of design note 1.30, gmin and source stepping at
-        # ss_cold ended with HOLD at 0.58 V and VY at -0.17 V unless the wake
-        # logic was started in its enabled state.
-        ".nodeset " + " ".join(f"v({net})={level * vdd:.4g}" for net, level in WAKE_LEVELS.items()),
+        ".nodeset " + " ".join(f"v({net})={level * vdd:.4g}" for net, level in START_LEVELS.items()),
         ".control", "set num_threads=1"] + analysis_lines(node) + [".endc", ".end"]
     text = bench.run_ngspice(folder, "\n".join(lines) + "\n")
     if read_value(text, "loop_dc_db") <= 0:
