@@ -151,39 +151,9 @@ noise is an estimate from .noise with the loop open (166 to 210 nV/√Hz at
 DP − DN, ``make device-noise``, schematic), and with it injected the one-code
 back-off of the trim holds at ss_cold only.
 
-The drawn core changes the loop, as the record of the macro's benches on the
-extracted core shows (``make extracted-macro``, extracted core with the other
-blocks schematic, 25 ps steps, before the wake-up of design notes 1.25 and
-1.30). Its figures are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure, extracted core
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Trimmed code
-     - 6
-     - 3
-     - 11
-   * - Detection after trim, 40 mV
-     - 10.9 ns
-     - 25.2 ns
-     - 8.8 ns
-   * - Quiet time after trim
-     - 64.0 ns
-     - 180 ns
-     - 180 ns
-   * - Threshold after trim
-     - 25.2 mV
-     - 37.7 mV
-     - 22.1 mV
-   * - Loop figure at code 0
-     - 1.15
-     - 1.22
-     - 0.67
+Every figure above comes from the detector core's schematic. The current
+circuit has no record of the macro on its extracted core yet, and the drawn
+core is signed off on its own (section 9).
 
 5. Trim
 =======
@@ -199,13 +169,18 @@ and 1.30; the first changes B by about 1%).
    :width: 420px
 
 The procedure is Python (kansrd/trim.py) and calls a probe function, which
-the benches implement with a simulation of the macro. After a reset of 10 ns it applies the trim noise
-record (8 mV rms) for 120 ns and reports whether OUT stayed low. It tests the
-code bits from the MSB down, keeps each bit for which OUT stayed low, then
-backs off one code and returns it. If no bit was kept, code 0 is probed as
-well, and when code 0 fires the procedure reports that no code is quiet. When
-code 15 is quiet it reports that the range end was reached. The quiet rows
-are judged on a different noise record, which the trim never sees.
+the benches implement with a simulation of the macro. The probe starts the
+trim noise record (8 mV rms) with its reset, 1 ns before RST rises, holds RST
+high for exactly 10 ns and reports whether OUT stayed low for 120 ns after
+release. The record never runs before the probe's reset. Noise that is
+already running, or a longer reset, drives the search to the range end, where
+the threshold after trim at tt falls below its 20 mV limit. The procedure
+tests the code bits from the MSB down, keeps each bit for which OUT stayed
+low, then backs off one code and returns it. If no bit was kept, code 0 is
+probed as well, and when code 0 fires the procedure reports that no code is
+quiet. When code 15 is quiet it reports that the range end was reached. The
+quiet rows are judged on a different noise record, which the trim never
+sees.
 
 The trimmed code and the threshold after trim at each corner are drawn below,
 from the sign-off run named in section 4 (schematic). Dashed lines mark the
@@ -234,9 +209,10 @@ to their common modes for at least about 15 ns, or longer until the squarer
 load is up, and keeps SQ2's gates clamped for about 20 ns after that, so the
 loop closes about 41 ns after EN at tt (scratch run after a 50 ns power-down,
 schematic), whatever the lengths of the power-down and of RST.
-Any later reset lasts at least 25 ns (four integration time constants). OUT
-rises once for each burst, stays high while the burst lasts and falls once VY
-decays below the slicer's falling level. While OUT is high, SQ2's gates are
+Any later reset lasts at least 25 ns (four integration time constants), except
+the trim probe's reset of exactly 10 ns (section 5). OUT rises once for each
+burst, stays high while the burst lasts and falls once VY decays below the
+slicer's falling level. While OUT is high, SQ2's gates are
 clamped as under RST, so the loop cannot chatter.
 
 The timing requirements and the guaranteed figures are listed below.
@@ -252,7 +228,7 @@ The timing requirements and the guaranteed figures are listed below.
      - at least 25 ns
      - requirement
    * - RST high in any other reset
-     - at least 25 ns
+     - at least 25 ns, exactly 10 ns in the trim probe
      - requirement
    * - Powered-down time held with the offset kept
      - at least 1 ms

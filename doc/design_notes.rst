@@ -384,31 +384,12 @@ signoff/pending.
 macro with Magic's netlist of the drawn core in place of its schematic. Magic
 writes every finger as a device, 647 in all, so layout/merge_fingers.py first
 merges each group of fingers on the same nets into one multi-finger device
-(73 devices, with every capacitor and resistor kept). The records
-(doc/records/extracted_macro_*.txt, 25 ps steps, other blocks schematic) give
-the figures below against the schematic's ``make blocks`` records.
-
-=========  ==================  ==================  ===============  =====
-Corner     A, extracted        kappa, extracted    loop figure at   trimmed code
-           (schematic)         (schematic)         code 0           (schematic)
-=========  ==================  ==================  ===============  ============
-tt         1.814 (1.708)       0.901 (0.935)       1.148 (1.069)    6 (8)
-ss_cold    1.653 (1.539)       0.909 (0.941)       1.215 (1.107)    3 (6)
-ff_hot     1.725 (1.653)       0.890 (0.927)       0.674 (0.649)    11 (14)
-=========  ==================  ==================  ===============  ============
-
-The input pair's gain rises by 4 to 7%. The input pair is the schematic in
-both runs, so the difference lies in the drawn core's load on VX, which was
-not taken apart further. Kappa falls by 4%, as the drawn wiring on GP, GN and
-GR adds to SQ2's gate load. The loop figure rises by 4 to 10%, and
-the trim lands two to three codes lower. On the extracted core the trimmed
-code lies within 2 to 13 at every corner, but at tt the verify record fires
-64 ns after release at code 6, and at ss_cold the detection takes 25.2 ns and
-the threshold is 37.7 mV. With the merged core a 100 ns noisy probe at tt
-takes about 25% more transient time than with the schematic core, from the
-1,217 extracted capacitors, and that would take CI past its budget of 150
-CPU-minutes, so the macro's sign-off benches still simulate the schematic
-core. This is open and listed in signoff/pending.
+(73 devices, with every capacitor and resistor kept). With the merged core a
+100 ns noisy probe at tt takes about 25% more transient time than with the
+schematic core, from the 1,217 extracted capacitors, and that would take CI
+past its budget of 150 CPU-minutes, so the macro's sign-off benches still
+simulate the schematic core. The current circuit has no record of the macro
+on its extracted core yet. This is open and listed in signoff/pending.
 
 1.27 False regeneration after the counter's short power-down
 ------------------------------------------------------------

@@ -210,6 +210,12 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - One edge is required for 40 mV bursts only. The 16 mV case is recorded
        with its edge count.
      - ``make long-burst`` records the edge count of a 1 us burst of 16 mV.
+   * - R26
+     - Noise running before the trim probe's 10 ns reset, or a longer reset,
+       trims to code 14, whose threshold at tt is below 20 mV.
+     - serious
+     - Datasheet sections 5 and 6 state the probe's timing.
+     - No bench yet.
    * - S1
      - The RC only high-passed VY into SQ2 and put no leak on VY, so the loop
        did not integrate and its budgets described another circuit.

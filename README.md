@@ -124,11 +124,11 @@ doc/datasheet.rst is the macro as a user reads it. Its section 4 carries
 every row of the specification and of the project with its limit and its
 figure at tt, ss_cold and ff_hot, generated from one run of
 `signoff run signoff/kansrd.toml` (the run is named there), on the schematic
-netlists with estimated wire loads between the blocks. The figures of the
-extracted core come from `make extracted-macro`, and the model's from
-`make sweeps`. Every row that is not met is listed in signoff/pending with
-its best figure and its reason, and the design notes (doc/design_notes.rst)
-give the cause of each.
+netlists with estimated wire loads between the blocks. The current circuit
+has no record of the macro on its extracted core yet. The model's figures
+come from `make sweeps`. Every row that is not met is listed in
+signoff/pending with its best figure and its reason, and the design notes
+(doc/design_notes.rst) give the cause of each.
 
 In short, the macro detects a 40 mV burst after trim within 30 ns and stays
 quiet on noise alone at every corner, its threshold after trim lies within
