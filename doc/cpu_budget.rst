@@ -140,6 +140,14 @@ on the machine of the morning, an estimate that no run has confirmed. On 2
 cores 11,925 CPU seconds is about 100 minutes of wall time, under the 120
 minutes after which a CI run does not land.
 
+``bash .ci/run`` on a clean clone of commit d6e60a8, whose benches and
+circuits are those of 5b76860, printed 3,282 CPU seconds (55 CPU-minutes) and
+538 s of wall time on an unloaded machine, with a sign-off values table
+identical to that of 64750a7. On the same machine the 180 ns probe of
+``make cpu-probe`` took 26.8 s of CPU for 6,412 time points, 4.2 ms a point
+against 12 to 13 ms for the probes timed above. The benches are the same, so
+the totals above 150 CPU-minutes came from the slower machine.
+
 5. Bench settings
 =================
 
