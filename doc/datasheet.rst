@@ -212,8 +212,8 @@ schematic), whatever the lengths of the power-down and of RST.
 Any later reset lasts at least 25 ns (four integration time constants), except
 the trim probe's reset of exactly 10 ns (section 5). OUT rises once for each
 burst, stays high while the burst lasts and falls once VY decays below the
-slicer's falling level. While OUT is high, SQ2's gates are
-clamped as under RST, so the loop cannot chatter.
+slicer's falling level. While OUT is high, SQ2's gates are clamped as under
+RST, so the loop cannot chatter.
 
 The timing requirements and the guaranteed figures are listed below.
 

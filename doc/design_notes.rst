@@ -386,9 +386,10 @@ writes every finger as a device, 647 in all, so layout/merge_fingers.py first
 merges each group of fingers on the same nets into one multi-finger device
 (73 devices, with every capacitor and resistor kept). With the merged core a
 100 ns noisy probe at tt takes about 25% more transient time than with the
-schematic core, from the 1,217 extracted capacitors, and that would take CI
-past its budget of 150 CPU-minutes, so the macro's sign-off benches still
-simulate the schematic core. The current circuit has no record of the macro
+schematic core, from the 1,217 extracted capacitors. That would have taken
+the CI runs at 64750a7 and 5b76860 (11,925 and 11,562 CPU seconds) past the
+budget of 150 CPU-minutes, so the macro's sign-off benches still simulate the
+schematic core. The current circuit has no record of the macro
 on its extracted core yet. This is open and listed in signoff/pending.
 
 1.27 False regeneration after the counter's short power-down
