@@ -152,8 +152,11 @@ DP − DN, ``make device-noise``, schematic), and with it injected the one-code
 back-off of the trim holds at ss_cold only.
 
 Every figure above comes from the detector core's schematic. The current
-circuit has no record of the macro on its extracted core yet, and the drawn
-core is signed off on its own (section 9).
+circuit has no sign-off record of the macro on its extracted core yet, and
+the drawn core is signed off on its own (section 9). On the extracted core at
+ss_cold the macro fails the ready row after a 50 ns power-down at codes 6 and
+7, and the rearm row at codes 6 and 7. Code 6 is the code that the trim of
+section 5 returns there on the extracted core with an 8 mV rms record.
 
 5. Trim
 =======

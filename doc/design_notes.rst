@@ -389,8 +389,10 @@ merges each group of fingers on the same nets into one multi-finger device
 schematic core, from the 1,217 extracted capacitors. That would have taken
 the CI runs at 64750a7 and 5b76860 (11,925 and 11,562 CPU seconds) past the
 budget of 150 CPU-minutes, so the macro's sign-off benches still simulate the
-schematic core. The current circuit has no record of the macro
-on its extracted core yet. This is open and listed in signoff/pending.
+schematic core. The current circuit has no sign-off record of the macro on
+its extracted core yet. On the extracted core at ss_cold the macro fails the
+ready row after a 50 ns power-down at codes 6 and 7, the code that the trim
+returns there and the next one, and the rearm row at codes 6 and 7. This is open and listed in signoff/pending.
 
 1.27 False regeneration after the counter's short power-down
 ------------------------------------------------------------

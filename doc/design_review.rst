@@ -216,6 +216,12 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - serious
      - Datasheet sections 5 and 6 state the probe's timing.
      - No bench yet.
+   * - R27
+     - Saying only that the extracted core had no macro record hid that it
+       already fails ready and rearm at ss_cold at codes 6 and 7.
+     - moderate
+     - Datasheet section 4 and the pending row name both failing rows.
+     - No bench yet.
    * - S1
      - The RC only high-passed VY into SQ2 and put no leak on VY, so the loop
        did not integrate and its budgets described another circuit.

@@ -125,7 +125,8 @@ every row of the specification and of the project with its limit and its
 figure at tt, ss_cold and ff_hot, generated from one run of
 `signoff run signoff/kansrd.toml` (the run is named there), on the schematic
 netlists with estimated wire loads between the blocks. The current circuit
-has no record of the macro on its extracted core yet. The model's figures
+has no sign-off record of the macro on its extracted core yet, and on it the
+macro fails the ready and rearm rows at ss_cold (datasheet section 4). The model's figures
 come from `make sweeps`. Every row that is not met is listed in
 signoff/pending with its best figure and its reason, and the design notes
 (doc/design_notes.rst) give the cause of each.
