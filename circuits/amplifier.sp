@@ -124,13 +124,31 @@ XWK4  WKB   RDB   WKE   VDD  sg13_lv_pmos w=3u l=0.13u ng=1   $ stack of three, 
 XWK5  WK    WKB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
 XWK6  WK    WKB   VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
 
-* clamp hold after the wake
+* rearm pulse
+* When OUT falls, VY is still coming down from the slicer's falling level with
+* the clamped coupling capacitors as its load. Released there, U restarted
+* tens of millivolts negative at ss_cold and the next burst was missed. FP is
+* a one-shot on OUT's fall that restarts the clamp hold below, so the clamps
+* stay shut for about 37 ns after OUT falls (47 ns at ss_cold). XFPS holds
+* FPD at VSS while OUT is high, against OUTB's falling edge.
+XFPC  OUTB  FPD              cap_cmim w=12u l=12u             $ 0.22 pF, carries OUT's fall onto FPD
+XFPR  FPD   VSS   VSS        rppd w=0.5u l=193u b=0           $ 100k, with XFPC 22 ns
+XFPS  FPD   OUT   VSS   VSS  sg13_lv_nmos w=1u l=0.13u ng=1   $ turns on with OUT's rise, ahead of OUTB's fall
+XFPN  FPB   FPD   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XFPP  FPB   FPD   VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
+XFQN  FP    FPB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+XFQP  FP    FPB   VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
+
+* clamp hold after the wake and after each detection
 * Once the VY short opens, VY takes 10 to 20 ns to reach its offset-cancelled
 * level, and U would follow every millivolt of that. KHB keeps the clamps shut
-* for about 20 ns after WK falls, so U starts from a settled VY.
+* for about 20 ns after WK falls, so U starts from a settled VY. OUT and FP
+* also empty XKHC, so the hold runs on from OUT's rise through the pulse.
 XKHR  WKB   KH    VSS        rppd w=0.5u l=193u b=0           $ 100k, with XKHC 29 ns
 XKHC  KH    VSS              cap_cmim w=14u l=14u             $ 0.29 pF, half-supply crossing 20 ns after WK falls
 XKHS  KH    WK    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ empties XKHC while WK is high
+XKHO  KH    OUT   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ no gap in the clamps as OUT falls
+XKHF  KH    FP    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
 XKHN  KHB   KH    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
 XKHP  KHB   KH    VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum
 

@@ -153,7 +153,9 @@ the totals above 150 CPU-minutes came from the slower machine.
 
 Each command bench's ``minutes`` allows for a loaded machine. The trim probe
 runs 120 ns after the reset's release at 11 ns, the verify probe 180 ns, and
-each detection run stops at OUT's first rise. The macro on the extracted core
+each detection run stops at OUT's first rise. The rearm bench runs two
+transients of 281 ns after a 25 ns reset, one with no noise and one with the
+verify record. The macro on the extracted core
 (design note 1.26) costs about 25% more transient time a run than on the
 schematic core, which is why the sign-off still simulates the schematic core.
 

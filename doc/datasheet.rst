@@ -151,12 +151,19 @@ noise is an estimate from .noise with the loop open (166 to 210 nV/√Hz at
 DP − DN, ``make device-noise``, schematic), and with it injected the one-code
 back-off of the trim holds at ss_cold only.
 
-Every figure above comes from the detector core's schematic. The current
-circuit has no sign-off record of the macro on its extracted core yet, and
-the drawn core is signed off on its own (section 9). On the extracted core at
-ss_cold the macro fails the ready row after a 50 ns power-down at codes 6 and
-7, and the rearm row at codes 6 and 7. Code 6 is the code that the trim of
-section 5 returns there on the extracted core with an 8 mV rms record.
+The rearm row runs the macro as it is used: one reset of 25 ns, the first
+burst 20 ns after release and no later reset. It runs once with no noise and
+once with the verify record, and its figure is the later detection.
+
+Every figure above comes from the detector core's schematic. The macro is not
+yet signed off on its extracted core, and the drawn core is signed off on its
+own (section 9). The records of ``make extracted-macro`` run the trim,
+threshold, rearm and enable benches with the extracted core in place. They
+meet the detection, quiet, threshold, rearm and ready rows at every corner,
+and the trim reaches code 14 at ff_hot, as on the schematic. On the extracted
+core at ss_cold the macro fails the ready row after a 50 ns power-down at
+codes 6 and 7 (scratch runs), one and two codes above the code 5 that the
+trim bench returns there.
 
 5. Trim
 =======
@@ -216,7 +223,9 @@ Any later reset lasts at least 25 ns (four integration time constants), except
 the trim probe's reset of exactly 10 ns (section 5). OUT rises once for each
 burst, stays high while the burst lasts and falls once VY decays below the
 slicer's falling level. While OUT is high, SQ2's gates are clamped as under
-RST, so the loop cannot chatter.
+RST, so the loop cannot chatter. The clamps stay shut for about 37 ns after
+OUT falls (47 ns at ss_cold), while VY settles towards its idle, so the loop
+closes again well before a burst 200 ns after the first onset.
 
 The timing requirements and the guaranteed figures are listed below.
 
@@ -241,6 +250,9 @@ The timing requirements and the guaranteed figures are listed below.
      - ready
    * - Loop closed by the macro after EN rises, tt
      - about 41 ns
+     - design
+   * - Clamps shut after OUT falls, tt (ss_cold)
+     - about 37 ns (47 ns)
      - design
    * - Burst onset to OUT high, 40 mV
      - at most 30 ns

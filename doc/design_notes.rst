@@ -380,19 +380,26 @@ signoff/pending.
 
 1.26 The macro on the extracted core
 ------------------------------------
-``make extracted-macro`` runs the loop-gain, trim and threshold benches of the
-macro with Magic's netlist of the drawn core in place of its schematic. Magic
-writes every finger as a device, 647 in all, so layout/merge_fingers.py first
-merges each group of fingers on the same nets into one multi-finger device
-(73 devices, with every capacitor and resistor kept). With the merged core a
-100 ns noisy probe at tt takes about 25% more transient time than with the
-schematic core, from the 1,217 extracted capacitors. That would have taken
-the CI runs at 64750a7 and 5b76860 (11,925 and 11,562 CPU seconds) past the
-budget of 150 CPU-minutes, so the macro's sign-off benches still simulate the
-schematic core. The current circuit has no sign-off record of the macro on
-its extracted core yet. On the extracted core at ss_cold the macro fails the
-ready row after a 50 ns power-down at codes 6 and 7, the code that the trim
-returns there and the next one, and the rearm row at codes 6 and 7. This is open and listed in signoff/pending.
+``make extracted-macro`` runs the loop-gain, trim, threshold, rearm and enable
+benches of the macro with Magic's netlist of the drawn core in place of its
+schematic. Magic writes every finger as a device, 659 in all, so
+layout/merge_fingers.py first merges each group of fingers on the same nets
+into one multi-finger device (73 devices, with every capacitor and resistor
+kept, 1,220 extracted capacitors among them). On an earlier drawing a 100 ns
+noisy probe at tt took about 25% more transient time with the merged core
+than with the schematic core. That would have taken the CI runs at 64750a7
+and 5b76860 (11,925 and 11,562 CPU seconds) past the budget of 150
+CPU-minutes, so the macro's sign-off benches still simulate the schematic
+core, and the macro is not signed off on its extracted core.
+
+The records of the rearm pulse of note 1.31 (doc/records/extracted_macro_*.txt)
+meet the detection, quiet, threshold, rearm and ready rows at every corner.
+The trim returns codes 7, 5 and 14 at tt, ss_cold and ff_hot, so the
+trimmed code misses its limit at ff_hot as on the schematic. After a 50 ns
+power-down (RST high while EN is low and for 25 ns after EN rises, verify
+record) a 40 mV burst 50 ns after EN is not detected within 35 ns at ss_cold
+at codes 6 and 7 (scratch runs on the extracted core, before and after the
+rearm pulse). This is open and listed in signoff/pending.
 
 1.27 False regeneration after the counter's short power-down
 ------------------------------------------------------------
@@ -556,3 +563,53 @@ the earlier draw, reads 0.1165 in sample 10 of the new one (loopgain bench,
 tt). With SQ2's 24 um2 devices (1.1 mV sigma each) and U* of 59 mV the
 linear loop gain has a sigma near 0.05, so ten samples exceed 0.1 about half
 the time. The row is listed in signoff/pending until SQ2 is larger.
+
+1.31 Rearm at ss_cold after a 5 ns burst
+----------------------------------------
+The rearm bench runs the macro as it is used: one reset of 25 ns, the first
+40 mV burst 20 ns after release, no later reset, and the second burst 200 ns
+after the first onset, once with no noise and once with the verify record.
+The row takes the later detection. Before the change below, the trim bench's
+code 7 at ss_cold missed the second burst with no noise (``signoff sim`` of
+the rearm bench, schematic) and with the verify record (scratch run).
+
+The clamps on SQ2's gates are weak at ss_cold. With VDD at 1.08 V and VB2 at
+0.49 V both halves sit near their thresholds, so while OUT was high U swung
+to -45 mV as VY fell through the coupling capacitors, and SQ2 squared that
+into DP - DN. VY fell with the clamped coupling capacitors as its load, and
+OUT fell 107 ns after its rise. The clamps let go at that fall with VY still
+settling, and U restarted at -51 mV and was -33 mV when the second burst
+came (scratch run, code 7, no noise, internal nodes saved).
+
+The amplifier now keeps the clamps shut from OUT's rise until a while after
+OUT falls. OUT empties the clamp hold's capacitor XKHC, and a one-shot on
+OUT's fall (XFPC, 0.22 pF, and XFPR, 100 kohm) empties it again for about
+15 ns, after which the hold's own 20 ns runs. The clamps then open 37 ns
+after OUT falls at tt and 47 ns at ss_cold (scratch runs, code 9 and code 7,
+no noise). FPD has a DC path to VSS through XFPR, so the operating point
+does not depend on the pulse. The model bench's open-loop deck held RST high
+from its operating point, which left HOLD with no DC path, and with the
+added devices its operating point at ss_cold no longer converged. RST now
+rises 1 ns into that run, as in every other deck.
+
+The rearm bench (``signoff sim``, schematic, no noise and verify record) then
+gives 24.5 and 24.1 ns at ss_cold (code 7), 9.7 and 9.0 ns at tt (code 9) and
+7.7 and 7.4 ns at ff_hot (code 14). On the extracted core the records of
+``make extracted-macro`` give 14.2, 24.3 and 7.9 ns at tt, ss_cold and
+ff_hot (codes 7, 5 and 14), and scratch runs at ss_cold give 23.3 and
+20.0 ns at code 6 and 22.9 and 20.9 ns at code 7.
+
+Three other changes were tried in scratch runs and dropped:
+
+* A hold of 20 ns after OUT's fall alone (OUT emptying XKHC, no pulse) still
+  missed the second burst at ss_cold, code 7, with no noise.
+* Shorting VY to VYC during the pulse, as in the wake, did little at
+  ss_cold, where the switches at VYC (0.52 V) barely conduct. At tt and
+  ff_hot the short's charge left VY's common mode 3 to 15 mV off VYC, which
+  reached SQ2's gates as (GP + GN)/2 - GR after release and fired the loop
+  with no burst (tt, code 10, no noise, switches four times wider; ff_hot,
+  code 14, verify record, present switches).
+* Clamp switches four times wider in the core held U within 10 mV while OUT
+  was high, but the first detection at ss_cold slowed from 19.8 to 23.4 ns,
+  the release left 24 mV on (GP + GN)/2 - GR, and VY was still 90 mV above
+  its idle when OUT fell, so the second burst was missed.

@@ -222,6 +222,12 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - moderate
      - Datasheet section 4 and the pending row name both failing rows.
      - No bench yet.
+   * - R28
+     - At ss_cold the clamps let go at OUT's fall with VY still settling,
+       and the next burst was missed.
+     - serious
+     - Clamps stay shut until about 37 ns after OUT falls.
+     - Row rearm, quiet and noisy.
    * - S1
      - The RC only high-passed VY into SQ2 and put no leak on VY, so the loop
        did not integrate and its budgets described another circuit.

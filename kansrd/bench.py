@@ -35,6 +35,8 @@ ENABLE_START = 5 * NS
 READY = 50 * NS
 RESET_AFTER_ENABLE = 25 * NS
 REARM_GAP = 200 * NS
+REARM_RESET = 25 * NS
+REARM_DELAY = 20 * NS
 LONG_BURST = 1000 * NS
 WEAK_PEAK = 16e-3
 PIN_OHMS = 200
@@ -353,13 +355,21 @@ def long_reset_run(setup, code):
     return quiet, measure.detect_ns(time, out, vdd, onset, release)
 
 
-def rearm_run(setup, code):
+def rearm_run(setup, code, noise):
+    """Two bursts 200 ns apart after one reset of 25 ns, as the macro is used.
+
+    The first burst comes 20 ns after release and no later reset follows.
+    """
     vdd = setup.vdd
-    second = ONSET + REARM_GAP
-    sources = stimulus.source_lines([(BURST_PEAK, ONSET), (BURST_PEAK, second)], noise="verify")
-    time, out, _ = simulate(setup, f"rearm_{code}", code, sources, enable_on(vdd),
-                            reset_pulse(vdd), second + 35 * NS, False)
-    return measure.rearm_ns(time, out, vdd, second, RELEASE)
+    fall = RESET_RISE + REARM_RESET
+    release = fall + EDGE / 2
+    onset = release + REARM_DELAY
+    second = onset + REARM_GAP
+    sources = stimulus.source_lines([(BURST_PEAK, onset), (BURST_PEAK, second)], noise=noise)
+    reset = step_points(0.0, [(RESET_RISE, vdd), (fall, 0.0)])
+    time, out, _ = simulate(setup, f"rearm_{noise or 'quiet'}_{code}", code, sources, enable_on(vdd),
+                            reset, second + 35 * NS, False)
+    return measure.rearm_ns(time, out, vdd, second, release)
 
 
 # ----------------------------------------------------------------------------
@@ -443,10 +453,14 @@ def bench_longburst(setup):
 def bench_rearm(setup):
     result = find_code(setup)
     figure("code", result.code)
-    delay = rearm_run(setup, result.code)
-    if delay is None:
-        raise NoFigure("OUT did not rise, fall and rise again in the rearm run")
-    figure("detect_ns", delay)
+    delays = []
+    for noise, label in ((None, "quiet"), ("verify", "noisy")):
+        delay = rearm_run(setup, result.code, noise)
+        if delay is None:
+            raise NoFigure(f"OUT did not rise, fall and rise again in the {label} rearm run")
+        figure(f"detect_{label}_ns", delay)
+        delays.append(delay)
+    figure("detect_ns", measure.worse_delay(delays, 0.0, WINDOW / NS))
 
 
 def device_noise(setup):

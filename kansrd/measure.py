@@ -98,6 +98,24 @@ def rearm_ns(time, out, vdd, onset, release):
     return (edge - onset) * 1e9
 
 
+def worse_delay(delays, low, high):
+    """The later delay, or the one farthest outside the window [low, high].
+
+    A false early rise reads below the window, so it counts as the worse of
+    two delays however early or late the other one is.
+    """
+    delays = list(delays)
+    if not delays:
+        raise MeasureError("no delay to compare")
+    for delay in delays:
+        if delay is None or not math.isfinite(delay):
+            raise MeasureError(f"delay {delay} is not a finite value")
+    outside = [delay for delay in delays if not low <= delay <= high]
+    if outside:
+        return min(outside, key=lambda delay: min(delay - low, high - delay))
+    return max(delays)
+
+
 def rising_edges(time, out, vdd, start, stop):
     """Number of rises of OUT through half the supply between start and stop."""
     time = np.asarray(time, dtype=float)

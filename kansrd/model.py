@@ -108,10 +108,16 @@ def slicer_delay(setup):
 
 
 def open_loop_rise(setup, code):
-    """DP - DN of the macro under the 40 mV burst with RST held, so SQ2 is clamped."""
+    """DP - DN of the macro under the 40 mV burst with RST held, so SQ2 is clamped.
+
+    RST rises after the operating point, as in every deck. Held from the
+    start, it left the offset loop's hold node with no DC path, and the
+    operating point at ss_cold did not converge.
+    """
     vdd = setup.vdd
     sources = stimulus.source_lines([(bench.BURST_PEAK, bench.ONSET)])
-    text = bench.deck_text(setup, f"open_loop_{code}", code, sources, bench.enable_on(vdd), [(0.0, vdd)],
+    reset = bench.step_points(0.0, [(bench.RESET_RISE, vdd)])
+    text = bench.deck_text(setup, f"open_loop_{code}", code, sources, bench.enable_on(vdd), reset,
                            OPEN_LOOP_STOP, False)
     for old, new in (("save v(out)", "save v(xdut.dp) v(xdut.dn)"),
                      ("wrdata wave.txt v(out)", "wrdata wave.txt v(xdut.dp)-v(xdut.dn)")):

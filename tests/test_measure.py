@@ -72,6 +72,35 @@ def test_rearm_without_fall_is_none():
     assert measure.rearm_ns(time, out, VDD, 225e-9, 21e-9) is None
 
 
+def test_worse_delay_takes_the_later_in_either_order():
+    assert measure.worse_delay([12.0, 26.5], 0.0, 30.0) == 26.5
+    assert measure.worse_delay([26.5, 12.0], 0.0, 30.0) == 26.5
+
+
+def test_worse_delay_takes_the_later_of_two_short_delays():
+    assert measure.worse_delay([8.96, 9.72], 0.0, 30.0) == 9.72
+    assert measure.worse_delay([9.72, 8.96], 0.0, 30.0) == 9.72
+
+
+def test_worse_delay_takes_a_false_rise_in_either_order():
+    assert measure.worse_delay([-4.0, 28.0], 0.0, 30.0) == -4.0
+    assert measure.worse_delay([28.0, -4.0], 0.0, 30.0) == -4.0
+
+
+def test_worse_delay_takes_a_late_rise_over_an_early_one():
+    assert measure.worse_delay([2.0, 31.0], 0.0, 30.0) == 31.0
+    assert measure.worse_delay([31.0, 2.0], 0.0, 30.0) == 31.0
+
+
+def test_worse_delay_without_a_value_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worse_delay([], 0.0, 30.0)
+    with pytest.raises(measure.MeasureError):
+        measure.worse_delay([12.0, None], 0.0, 30.0)
+    with pytest.raises(measure.MeasureError):
+        measure.worse_delay([float("nan"), 12.0], 0.0, 30.0)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "none.txt")
