@@ -148,6 +148,11 @@ identical to that of 64750a7. On the same machine the 180 ns probe of
 against 12 to 13 ms for the probes timed above. The benches are the same, so
 the totals above 150 CPU-minutes came from the slower machine.
 
+The rearm bench of design note 1.31 runs two transients where it ran one.
+``bash .ci/run`` on a clean clone of commit 4ba2d8e printed 3,752 CPU
+seconds (63 CPU-minutes) and 681 s of wall time. On 2 cores that is about
+32 minutes of wall time.
+
 5. Bench settings
 =================
 

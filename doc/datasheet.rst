@@ -358,7 +358,9 @@ equation with no events. Its states are the input's AC coupling, the
 integrator D with time constant tau, VY behind the amplifier's own pole
 tau_b with a smooth clip at the rails, U behind the coupling high pass tau_c,
 the offset loop's hold and the slicer, whose threshold moves from vy_rise to
-vy_fall while OUT is high. RST, OUT and EN low clamp U continuously.
+vy_fall while OUT is high. RST, OUT and EN low clamp U continuously. The
+model releases U as OUT falls, whereas the macro keeps SQ2's gates clamped
+for about 37 ns longer (section 6).
 
 The model bench fits A, B, g, k, kappa and the time constants from block
 simulations of the same corner, with g and k as secants over the burst's

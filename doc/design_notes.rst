@@ -285,14 +285,18 @@ end is detected in 9.3 ns at tt and 7.5 ns at ff_hot. At ss_cold OUT falls
 is not detected within 35 ns. When the clamp lets go, U restarts from zero
 while VY is still decaying from the slicer's falling level, so U goes negative
 by up to kappa times 0.08 V and the loop's linear gain stays negative until
-that offset decays with tau_c (about 120 ns at ss_cold). This is open.
+that offset decays with tau_c (about 120 ns at ss_cold). With the clamp hold
+after OUT's fall of note 1.31, ``make long-burst`` detects the second burst
+in 9.8, 28.6 and 7.8 ns at tt, ss_cold and ff_hot (codes 9, 7 and 14), with
+one edge for each 1 us burst of 40 mV and of 16 mV.
 
 1.24 Records of the retuned macro
 ---------------------------------
 The records below were made by the make targets of the same name on the
 schematic netlists with 25 ps steps, and are committed in doc/records/ with
-their generator's header. Each of these figures is unmet and listed in
-signoff/pending.
+their generator's header. The long-burst record was made again with 30 ps
+steps after note 1.31 and is met. Each of the other figures is unmet and
+listed in signoff/pending.
 
 =================  ==========================================================
 Record             Result
@@ -309,8 +313,9 @@ long-reset         after a 100 us reset, 8 of the 10 mismatch samples fire
                    within 70 ns (26 to 113 ns), against 5 of 10 after the
                    trim bench's 10 ns reset.
 long-burst         one edge for the 1 us burst of 40 mV and for the 1 us
-                   burst of 16 mV at tt and ff_hot; the following burst is missed at
-                   ss_cold (note 1.23).
+                   burst of 16 mV at every corner. The following burst was
+                   missed at ss_cold until the clamp hold of note 1.31,
+                   after which it is detected in 28.6 ns (note 1.23).
 crossings          the block benches and the detect deck run at every
                    crossing, and the macro detects a 40 mV burst at code 8 in
                    8.0 to 14.8 ns there.
