@@ -224,8 +224,9 @@ the trim probe's reset of exactly 10 ns (section 5). OUT rises once for each
 burst, stays high while the burst lasts and falls once VY decays below the
 slicer's falling level. While OUT is high, SQ2's gates are clamped as under
 RST, so the loop cannot chatter. The clamps stay shut for about 37 ns after
-OUT falls (47 ns at ss_cold), while VY settles towards its idle, so the loop
-closes again well before a burst 200 ns after the first onset.
+OUT falls (47 ns at ss_cold), while VY settles towards its idle. The loop
+closes again before a burst 200 ns after the first onset, at ss_cold with
+the verify record about 10 ns before it (scratch run, code 7, schematic).
 
 The timing requirements and the guaranteed figures are listed below.
 

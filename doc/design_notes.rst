@@ -397,8 +397,9 @@ and 5b76860 (11,925 and 11,562 CPU seconds) past the budget of 150
 CPU-minutes, so the macro's sign-off benches still simulate the schematic
 core, and the macro is not signed off on its extracted core.
 
-The records of the rearm pulse of note 1.31 (doc/records/extracted_macro_*.txt)
-meet the detection, quiet, threshold, rearm and ready rows at every corner.
+The records made with the rearm pulse of note 1.31
+(doc/records/extracted_macro_*.txt) meet the detection, quiet, threshold,
+rearm and ready rows at every corner.
 The trim returns codes 7, 5 and 14 at tt, ss_cold and ff_hot, so the
 trimmed code misses its limit at ff_hot as on the schematic. After a 50 ns
 power-down (RST high while EN is low and for 25 ns after EN rises, verify
@@ -592,10 +593,10 @@ OUT's fall (XFPC, 0.22 pF, and XFPR, 100 kohm) empties it again for about
 15 ns, after which the hold's own 20 ns runs. The clamps then open 37 ns
 after OUT falls at tt and 47 ns at ss_cold (scratch runs, code 9 and code 7,
 no noise). FPD has a DC path to VSS through XFPR, so the operating point
-does not depend on the pulse. The model bench's open-loop deck held RST high
-from its operating point, which left HOLD with no DC path, and with the
-added devices its operating point at ss_cold no longer converged. RST now
-rises 1 ns into that run, as in every other deck.
+does not depend on the pulse. The model bench's open-loop deck alone held
+RST high from its operating point, and with the added devices that operating
+point at ss_cold no longer converged (full sign-off run). RST now rises 1 ns
+into that run, as in every other deck.
 
 The rearm bench (``signoff sim``, schematic, no noise and verify record) then
 gives 24.5 and 24.1 ns at ss_cold (code 7), 9.7 and 9.0 ns at tt (code 9) and
@@ -614,7 +615,7 @@ Three other changes were tried in scratch runs and dropped:
   reached SQ2's gates as (GP + GN)/2 - GR after release and fired the loop
   with no burst (tt, code 10, no noise, switches four times wider; ff_hot,
   code 14, verify record, present switches).
-* Clamp switches four times wider in the core held U within 10 mV while OUT
-  was high, but the first detection at ss_cold slowed from 19.8 to 23.4 ns,
-  the release left 24 mV on (GP + GN)/2 - GR, and VY was still 90 mV above
-  its idle when OUT fell, so the second burst was missed.
+* Clamp switches four times wider in the core held U within 10 mV from
+  10 ns after OUT's rise, but the first detection at ss_cold slowed from
+  19.8 to 23.4 ns, the release left 24 mV on (GP + GN)/2 - GR, and VY was
+  still 90 mV above its idle when OUT fell, so the second burst was missed.

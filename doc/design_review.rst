@@ -220,7 +220,7 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - Saying only that the extracted core had no macro record hid that it
        already fails ready and rearm at ss_cold at codes 6 and 7.
      - moderate
-     - Datasheet section 4 and the pending row name both failing rows.
+     - Datasheet section 4 and the pending row name each row it fails.
      - No bench yet.
    * - R28
      - At ss_cold the clamps let go at OUT's fall with VY still settling,

@@ -111,8 +111,7 @@ def open_loop_rise(setup, code):
     """DP - DN of the macro under the 40 mV burst with RST held, so SQ2 is clamped.
 
     RST rises after the operating point, as in every deck. Held from the
-    start, it left the offset loop's hold node with no DC path, and the
-    operating point at ss_cold did not converge.
+    start, the operating point at ss_cold did not converge.
     """
     vdd = setup.vdd
     sources = stimulus.source_lines([(bench.BURST_PEAK, bench.ONSET)])
