@@ -268,8 +268,8 @@ def power_down(setup, code):
 # ----------------------------------------------------------------------------
 # Runs of the macro
 # ----------------------------------------------------------------------------
-def reset_pulse(vdd):
-    return step_points(0.0, [(RESET_RISE, vdd), (RESET_FALL, 0.0)])
+def reset_pulse(vdd, fall=RESET_FALL):
+    return step_points(0.0, [(RESET_RISE, vdd), (fall, 0.0)])
 
 
 def enable_on(vdd):
@@ -366,9 +366,8 @@ def rearm_run(setup, code, noise):
     onset = release + REARM_DELAY
     second = onset + REARM_GAP
     sources = stimulus.source_lines([(BURST_PEAK, onset), (BURST_PEAK, second)], noise=noise)
-    reset = step_points(0.0, [(RESET_RISE, vdd), (fall, 0.0)])
     time, out, _ = simulate(setup, f"rearm_{noise or 'quiet'}_{code}", code, sources, enable_on(vdd),
-                            reset, second + 35 * NS, False)
+                            reset_pulse(vdd, fall), second + 35 * NS, False)
     return measure.rearm_ns(time, out, vdd, second, release)
 
 
