@@ -31,7 +31,7 @@ build/kansrd.osdi: model/kansrd.va
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: build pytest signoff
+test: build pytest latchup signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -51,14 +51,19 @@ pending:
 # ----------------------------------------------------------------------------
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout extracted extracted-macro
+.PHONY: layout latchup extracted extracted-macro
 
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -n sg13g2 -zz -r layout/detector_core.py
 
+# every portion of active area within 20 um of its tie, which the kit's deck
+# checks only for whole areas
+latchup: layout
+	$(PYTHON) layout/latchup.py build/layout/detector_core.gds
+
 # Magic's netlist of the drawn core, with each finger group merged into one
-# device so that a macro bench evaluates 73 core devices instead of 647
+# device so that a macro bench evaluates 73 core devices instead of 659
 extracted: layout
 	$(SIGNOFF) extract signoff/detector_core.toml detector_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/detector_core.spice \

@@ -160,10 +160,9 @@ yet signed off on its extracted core, and the drawn core is signed off on its
 own (section 9). The records of ``make extracted-macro`` run the trim,
 threshold, rearm and enable benches with the extracted core in place. They
 meet the detection, quiet, threshold, rearm and ready rows at every corner,
-and the trim reaches code 14 at ff_hot, as on the schematic. On the extracted
-core at ss_cold the macro fails the ready row after a 50 ns power-down at
-codes 6 and 7 (scratch runs), one and two codes above the code 5 that the
-trim bench returns there.
+and the trim reaches code 14 at ff_hot, as on the schematic. After a 50 ns
+power-down at ss_cold the extracted core detects within 21.1 to 21.9 ns at
+codes 5, 6 and 7 (scratch runs, design note 1.26).
 
 5. Trim
 =======
@@ -391,9 +390,11 @@ integrating and coupling capacitors with their resistors, the discharge
 network and the clamps) is drawn by a klayout.db script with the kit's
 PCells, in common centroid. SQ1 and SQ2 are interdigitated with dummies at
 each row end, and the capacitors and resistors of each matched pair are split
-in halves. The cell measures 263.7 um by 294.8 um (77,176 um²). It passes the
+in halves. The cell measures 289.5 um by 292.7 um (84,740 um²). It passes the
 kit's DRC, LVS against the schematic and the CMFB phase-margin row on its own
-extracted netlist. The other blocks are not drawn.
+extracted netlist, and every portion of its active areas lies within 20 um of
+a tie (``make latchup``; the kit's deck checks whole areas only). The other
+blocks are not drawn.
 
 .. image:: detector_core_layout.png
    :width: 300px

@@ -210,21 +210,22 @@ take the range at ss_cold below 5.
 With the drawn and extracted core in the macro, OUT rose 17 ns after reset
 release with no input and no noise at code 15, and the spread bench read a
 threshold of 10 to 12 mV at codes 8 and 15 because each small burst merely
-hastened that regeneration. The schematic core settles from the same
-release. During the reset the extracted core's DP rose 30 mV above DN, and
-GP and GN stood up to 9 mV off VB2 while clamped. The loop-gain bench's DC
-gains agree within 3% between the two, so the difference lies in coupling
-capacitance. Removing groups of coupling capacitors from the extracted netlist showed the
+hastened that regeneration. The schematic core settles from the same release.
+During the reset the extracted core's DP rose 30 mV above DN, and GP and GN
+stood up to 9 mV off VB2 while clamped. The loop-gain bench's DC gains agree
+within 3% between the two, so the difference lies in coupling capacitance.
+Removing groups of coupling capacitors from the extracted netlist showed the
 cause: the clamp drive CLB ran two spine columns from the bias line VBN for
 about 120 um, and the 9.6 fF between them moved VBN by 9 mV at each RST edge,
 so every VBN-biased tail kicked the loop. The logic nets now have their own
-lanes and spines well away from the analog ones, VBN to CLB is 1.3 fF, and
-the macro with the extracted core stays quiet with no input at codes 8 and 15
-(doc/detector_core_layout.rst). The extracted netlist of the retuned core
-holds 647 MOS instances against 73 in the schematic, because every finger
-group of the common-centroid rows is its own device, which at least doubles
-the macro's simulation time. The macro's benches therefore still run the
-core's schematic, and the drawn core is signed off on its own configuration.
+lanes and spines well away from the analog ones, VBN to CLB is 0.17 fF on the
+present drawing, and the macro with its extracted core stays quiet with no
+input at codes 8 and 15 (Detector core layout, section 3). The extracted
+netlist of the retuned core held 647 MOS instances against 73 in the
+schematic, because every finger group of the common-centroid rows is its own
+device, which at least doubles the macro's simulation time. The macro's
+benches therefore still run the core's schematic, and the drawn core is signed
+off on its own configuration.
 
 1.19 Loop noise at DP - DN larger than estimated
 ------------------------------------------------
@@ -390,22 +391,27 @@ benches of the macro with Magic's netlist of the drawn core in place of its
 schematic. Magic writes every finger as a device, 659 in all, so
 layout/merge_fingers.py first merges each group of fingers on the same nets
 into one multi-finger device (73 devices, with every capacitor and resistor
-kept, 1,220 extracted capacitors among them). On an earlier drawing a 100 ns
+kept, 1,221 extracted capacitors among them). On an earlier drawing a 100 ns
 noisy probe at tt took about 25% more transient time with the merged core
 than with the schematic core. That would have taken the CI runs at 64750a7
 and 5b76860 (11,925 and 11,562 CPU seconds) past the budget of 150
 CPU-minutes, so the macro's sign-off benches still simulate the schematic
 core, and the macro is not signed off on its extracted core.
 
-The records made with the rearm pulse of note 1.31
-(doc/records/extracted_macro_*.txt) meet the detection, quiet, threshold,
-rearm and ready rows at every corner.
-The trim returns codes 7, 5 and 14 at tt, ss_cold and ff_hot, so the
-trimmed code misses its limit at ff_hot as on the schematic. After a 50 ns
-power-down (RST high while EN is low and for 25 ns after EN rises, verify
-record) a 40 mV burst 50 ns after EN is not detected within 35 ns at ss_cold
-at codes 6 and 7 (scratch runs on the extracted core, before and after the
-rearm pulse). This is open and listed in signoff/pending.
+The records of the present drawing, with the ties of Detector core layout
+section 4.7 and the rearm pulse of note 1.31
+(doc/records/extracted_macro_*.txt), meet the detection, quiet, threshold,
+rearm and ready rows at every corner. The trim returns codes 6, 5 and 14 at
+tt, ss_cold and ff_hot, so the trimmed code misses its limit at ff_hot as on
+the schematic. After a 50 ns power-down (RST high while EN is low and for
+25 ns after EN rises, verify record) a 40 mV burst 50 ns after EN is
+detected at ss_cold in 21.9, 21.3 and 21.1 ns at codes 5, 6 and 7 (scratch
+runs of the enable bench with its power-down cut to 50 ns, present drawing).
+The same runs on the drawing before those ties gave 22.2 and 21.9 ns at
+codes 6 and 7. An earlier scratch run on that drawing, not kept, had found no
+detection within 35 ns at codes 6 and 7; the runs above did not reproduce
+it. The macro stays unsigned on its extracted core, as listed in
+signoff/pending.
 
 1.27 False regeneration after the counter's short power-down
 ------------------------------------------------------------
@@ -600,10 +606,11 @@ into that run, as in every other deck.
 
 The rearm bench (``signoff sim``, schematic, no noise and verify record) then
 gives 24.5 and 24.1 ns at ss_cold (code 7), 9.7 and 9.0 ns at tt (code 9) and
-7.7 and 7.4 ns at ff_hot (code 14). On the extracted core the records of
-``make extracted-macro`` give 14.2, 24.3 and 7.9 ns at tt, ss_cold and
-ff_hot (codes 7, 5 and 14), and scratch runs at ss_cold give 23.3 and
-20.0 ns at code 6 and 22.9 and 20.9 ns at code 7.
+7.7 and 7.4 ns at ff_hot (code 14). On the extracted core of the present
+drawing the records of ``make extracted-macro`` give 14.3, 24.2 and 7.9 ns
+at tt, ss_cold and ff_hot (codes 6, 5 and 14). On the drawing before the
+ties of Detector core layout section 4.7, scratch runs at ss_cold gave 23.3
+and 20.0 ns at code 6 and 22.9 and 20.9 ns at code 7.
 
 Three other changes were tried in scratch runs and dropped:
 

@@ -228,6 +228,12 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - serious
      - Clamps stay shut until about 37 ns after OUT falls.
      - Row rearm, quiet and noisy.
+   * - R29
+     - The kit's deck judges latch-up ties by whole active areas, so parts of
+       seven long NMOS runs lay beyond 20 um of a substrate tie unflagged.
+     - serious
+     - Ties inside MB2, SQ2's ballast and the cascode row.
+     - ``make latchup``, portion by portion.
    * - S1
      - The RC only high-passed VY into SQ2 and put no leak on VY, so the loop
        did not integrate and its budgets described another circuit.

@@ -15,20 +15,23 @@ Detector core layout
 The core is drawn by layout/detector_core.py through klayout.db with the
 kit's PCells (SG13_dev nmos, pmos, rppd, cmim, ptap1 and ntap1). ``make
 layout`` writes build/layout/detector_core.gds, which is never committed. The
-cell measures 263.7 um by 294.8 um (77,176 um², the figure
-detector_core.area_um2). Its width is set by the five coupling capacitors of
-31.6 um side in one row.
+cell measures 289.5 um by 292.7 um (84,740 um², the figure
+detector_core.area_um2 of the run in section 3). Its width is set by the
+squarers' row.
 
 The script holds two tables. The device table repeats the schematic's 95
 devices with their nets and sizes, under the schematic's names without the
-leading X. The row table gives each row an order string, in which every
-letter is one unit of a device. A device named n times is split into n equal
-units: fingers for MOS, series segments for rppd. A capacitor is always drawn
-whole. The letter x is a dummy of one finger of the next unit, with every
-terminal on the row's rail, t is a substrate or well tap, and a space leaves a
-gap. A row marked as flipped is mirrored top to bottom, so its gates and
-capacitor bottom plates face up. Unit positions are computed from the PCells'
-bounding boxes, so a change of size needs only a table edit.
+leading X. The row table gives each row an order string, in which every letter
+is one unit of a device. A device named n times is split into n units: fingers
+for MOS, series segments for rppd. MOS units are equal where the fingers
+divide; otherwise the units nearest the middle of the run take one finger
+more, and the split must read the same from either end (MB2's 106 fingers are
+drawn as 26, 27, 27 and 26). A capacitor is always drawn whole. The letter x
+is a dummy of one finger of the next unit, with every terminal on the row's
+rail, t is a substrate or well tap, and a space leaves a gap. A row marked as
+flipped is mirrored top to bottom, so its gates and capacitor bottom plates
+face up. Unit positions are computed from the PCells' bounding boxes, so a
+change of size needs only a table edit.
 
 The rows are listed below from the bottom of the cell.
 
@@ -44,13 +47,14 @@ The rows are listed below from the bottom of the cell.
 | nswitch    | ``t MN t CBAJ t DEKF t LGHI t     | discharge sinks, NMOS clamps, NOR and   |
 |            | OPQQQQ t``                        | driver NMOS, MRS, LKB in 4 fingers      |
 +------------+-----------------------------------+-----------------------------------------+
-| tails      | ``t xABAx t xCx t xDx t EEEE t``  | Q1T around Q2T; MB2, MB4, Q1D in 4      |
-|            |                                   | fingers                                 |
+| tails      | ``t xABAx t xC t C t C t Cx t xDx | Q1T around Q2T; MB2 in 4 units; MB4;    |
+|            | t EEEE t``                        | Q1D in 4 fingers                        |
 +------------+-----------------------------------+-----------------------------------------+
-| squarers   | ``t xEF t ACBD t KMGI OQPR t RPQO | SQ2 ballast outside, SQ2 base pairs,    |
-|            | JHNL t DBCA t FEx t``             | SQ2 slices, SQ1 in the middle           |
+| squarers   | ``t xEF t FE t EF t ACBD t KMGI   | SQ2 ballast outside, SQ2 base pairs,    |
+|            | OQPR t RPQO JHNL t DBCA t FE t EF | SQ2 slices, SQ1 in the middle           |
+|            | t FEx t``                         |                                         |
 +------------+-----------------------------------+-----------------------------------------+
-| ncascode   | ``t xABBAABBAx t``, flipped       | Q1CN, Q1CP                              |
+| ncascode   | ``t xABBA t ABBAx t``, flipped    | Q1CN, Q1CP                              |
 +------------+-----------------------------------+-----------------------------------------+
 | integrator | ``A CDDC B``                      | CIP, CIN around RHP, RHN in 2 segments  |
 |            |                                   | each                                    |
@@ -68,17 +72,17 @@ The rows are listed below from the bottom of the cell.
 +------------+-----------------------------------+-----------------------------------------+
 
 SQ1 and SQ2 share one row with a common centroid. Every split device of SQ1
-(two units of two fingers), SQ2's base (two units of two fingers) and SQ2's
-ballast (two units of eleven fingers) is mirrored onto itself about the row's
-centre. The slices have one finger each, so each signal device faces its
-partner (S0P against S0N, S1P against S1N) and each reference device faces the
-other reference. The cascode pairs are interleaved ABBA, and the load quad is
-ordered so that the load pair and the CMFB-controlled pair each sit mirrored
-about the same centre. CCP and CCN stand on either side of CCR2, with CCR1 and
-CCR3 at the row's ends. The five coupling resistors are interleaved in blocks
-of ABCDEEDCBA, so each one has two segments in every block, and RHP and RHN
-form one ABBA block between the integrating capacitors. The three PMOS rows
-share one NWell.
+(two units of four fingers), SQ2's base (two units of four fingers) and SQ2's
+ballast (six units of fourteen fingers, interleaved EF FE EF on each side) is
+mirrored onto itself about the row's centre. The slices have one finger each,
+so each signal device faces its partner (S0P against S0N, S1P against S1N) and
+each reference device faces the other reference. The cascode pairs are
+interleaved ABBA, and the load quad is ordered so that the load pair and the
+CMFB-controlled pair each sit mirrored about the same centre. CCP and CCN
+stand on either side of CCR2, with CCR1 and CCR3 at the row's ends. The five
+coupling resistors are interleaved in blocks of ABCDEEDCBA, so each one has
+two segments in every block, and RHP and RHN form one ABBA block between the
+integrating capacitors. The three PMOS rows share one NWell.
 
 2. Routing
 ==========
@@ -125,9 +129,15 @@ it is loaded by the amplifier's input and biased by the bias block and the
 input pair. The schematic carries no estimated wire loads, because the drawn
 core takes its wiring from extraction.
 
+The kit's deck judges the latch-up rules LU.a and LU.b on whole active areas:
+an area passes when any part of it comes within 20 um of a tie. ``make
+latchup`` (layout/latchup.py, run by ``make test``) judges every portion of
+each area instead, with the ties grown in the deck's octagonal steps, and
+fails on any portion left beyond 20 um (section 4.7).
+
 The results of ``signoff run signoff/detector_core.toml`` are given in the
-table below, from the run of the drawing with the stronger cascode biases of
-design note 1.30. The whole run takes about 1.5 minutes of wall time.
+table below, from the run of the present drawing, with the ties of section
+4.7. The whole run took 69 s of wall time.
 
 +---------------------+--------------------------------------------------------+
 | Check               | Result                                                 |
@@ -136,56 +146,65 @@ design note 1.30. The whole run takes about 1.5 minutes of wall time.
 +---------------------+--------------------------------------------------------+
 | lvs                 | 95 devices and 23 ports match                          |
 +---------------------+--------------------------------------------------------+
-| pex                 | 1,921 fF of wiring                                     |
+| pex                 | 1,976 fF of wiring                                     |
 +---------------------+--------------------------------------------------------+
-| core_cmfb_stability | 64.19 deg at tt, 68.48 deg at ss_cold, 65.61 deg at    |
+| core_cmfb_stability | 64.65 deg at tt, 68.88 deg at ss_cold, 66.13 deg at    |
 |                     | ff_hot (extracted)                                     |
 +---------------------+--------------------------------------------------------+
 | cap_top_via_missing | caught by lvs                                          |
 +---------------------+--------------------------------------------------------+
+| make latchup        | no portion of active area beyond 20 um of its tie      |
+|                     | (LU.a, LU.b)                                           |
++---------------------+--------------------------------------------------------+
 
 The same bench on the schematic of the earlier sizes gave 73.31, 72.48 and
-86.05 deg, and the drawn wiring cost at most 1.6 deg there. Before the
-cascode biases were made four times stronger (design note 1.30) the extracted
-core gave 72.76, 76.27 and 73.68 deg. The cascoded load leaves the CMFB loop
-with margin above the architecture's budget of 60 deg at every corner.
+86.05 deg. Before the cascode biases were made four times stronger (design
+note 1.30) the extracted core of an earlier drawing gave 72.76, 76.27 and
+73.68 deg. The cascoded load leaves the CMFB loop with margin above the
+architecture's budget of 60 deg at every corner.
 
-Extracted wiring on the matched nets is listed below. It is wiring alone,
-without the devices' own capacitance. Each difference within a pair is under
-0.3% of the capacitor on its node (0.92 pF at DP and DN, 1.5 pF at GP and GN).
+Extracted wiring on the matched nets of the same run's netlist
+(build/signoff/detector_core/netlists/detector_core.spice, each net's
+capacitors summed) is listed below. It is wiring alone, without the devices'
+own capacitance. Each difference within a pair is under 0.3% of the
+capacitor on its node (0.92 pF at DP and DN, 1.5 pF at GP and GN).
 
 +------------+-----------+-----------+----------------------+
 | Pair       | Positive  | Negative  | Between the pair     |
 +============+===========+===========+======================+
-| DP, DN     | 77.0 fF   | 74.3 fF   | 10.2 fF              |
+| DP, DN     | 77.8 fF   | 75.2 fF   | 9.5 fF               |
 +------------+-----------+-----------+----------------------+
-| GP, GN     | 63.9 fF   | 66.6 fF   | 7.3 fF               |
+| GP, GN     | 63.7 fF   | 67.7 fF   | 7.0 fF               |
 +------------+-----------+-----------+----------------------+
 | VYP, VYN   | 10.8 fF   | 10.9 fF   | 0 fF                 |
 +------------+-----------+-----------+----------------------+
-| XP, XN     | 177.4 fF  | 170.8 fF  | 21.1 fF              |
+| XP, XN     | 184.6 fF  | 180.6 fF  | 27.1 fF              |
 +------------+-----------+-----------+----------------------+
 
 XP and XN, the sources of SQ1's cascodes, are low-impedance nodes without a
-capacitor. The extracted run with the couplings between XP, XN and the tail
-nodes S1, S2 removed gave the same waveforms as the full extraction.
+capacitor. On an earlier drawing, the extracted run with the couplings
+between XP, XN and the tail nodes S1, S2 removed gave the same waveforms as
+the full extraction; that run was not repeated on the present drawing.
 
 The zero-input run of the macro (no burst, no noise, RST high from 1 ns to
 11 ns, 45 ns at tt) must leave OUT low on the extracted core as on the
 schematic. Its results are given in the table below, with DP - DN at 3 ns
-(2 ns after RST rises) and the largest U after release.
+(2 ns after RST rises) and the largest magnitude of U after release. They
+come from scratch runs of the present drawing's extracted core (Magic's
+netlist with its finger groups merged, as in section 4 of the datasheet) and
+of the core's schematic, each with the schematics of the other blocks.
 
 +-----------+------+----------------+-----------------+------+
 | Core      | Code | DP - DN at     | Largest U after | OUT  |
 |           |      | 3 ns           | release         |      |
 +===========+======+================+=================+======+
-| extracted | 8    | 1.9 mV         | 15.1 mV         | low  |
+| extracted | 8    | -2.2 mV        | 12.9 mV         | low  |
 +-----------+------+----------------+-----------------+------+
-| extracted | 15   | 1.5 mV         | 20.9 mV         | low  |
+| extracted | 15   | -2.4 mV        | 17.3 mV         | low  |
 +-----------+------+----------------+-----------------+------+
-| schematic | 8    | -1.1 mV        | 14.1 mV         | low  |
+| schematic | 8    | -0.5 mV        | 9.0 mV          | low  |
 +-----------+------+----------------+-----------------+------+
-| schematic | 15   | -1.6 mV        | 21.8 mV         | low  |
+| schematic | 15   | -0.7 mV        | 14.8 mV         | low  |
 +-----------+------+----------------+-----------------+------+
 
 4. Failure notes
@@ -218,9 +237,9 @@ coupled 21 fF.
 -------------------------------------
 The first drawing of this core failed LU.a twice and LU.b 16 times, because
 the PMOS cascode row ran about 55 um and the squarer row's middle about
-80 um between taps, against 20 um from any diffusion to its tie. Taps are now written into
-the order strings at positions mirrored about each row's centre, no more than
-about 35 um apart, so the common centroid is kept.
+80 um between taps, against 20 um from any diffusion to its tie. Taps are
+written into the order strings at positions mirrored about each row's centre,
+so the common centroid is kept. Their spacing is set by section 4.7.
 
 4.5 Lone neighbours of matched spines
 -------------------------------------
@@ -244,5 +263,21 @@ netlist made the run as quiet as the schematic's, and 9.6 fF added between VBN
 and CLB in the schematic made the schematic fire as well. With 3 fF the
 schematic still kicked DP - DN by 11 mV. The logic nets now take lanes of their
 own and keep their spines away from the analog ones (section 2). Extraction
-gives 1.3 fF between VBN and CLB, and the logic nets couple at most 0.4 fF
-onto GP or GN.
+of the present drawing (section 3) gives 0.17 fF between VBN and CLB, and
+the logic nets couple at most 0.33 fF onto GP or GN.
+
+4.7 Latch-up ties judged by whole areas
+---------------------------------------
+The drawing of section 4.4 passed the kit's deck but broke LU.b as the SG13G2
+layout rules word it (section 7.2 Latch-up, any portion of N+Activ within
+20 um of a pSD-PWell tie). Seven portions lay farther: 61 um of the middle of
+MB2's 106 fingers in the tails row, the middle of each of the four units of
+SQ2's ballast (42 fingers each) in the squarers' row, and the two middle
+units of the NMOS cascodes. Each of those active areas also had a part within
+20 um of a tie, and the deck drops every area that a grown tie touches. MB2
+is now drawn as four units (26, 27, 27 and 26 fingers) with a tie between
+each, the ballast as six units of 14 fingers a side with a tie after every
+second unit, and the cascode row has a tie at its centre. Every row keeps its
+mirror symmetry. ``make latchup`` judges each portion, finds none beyond
+20 um, and finds all seven on the earlier drawing. The squarers' row, the
+widest, took the cell from 263.7 um to 289.5 um.

@@ -134,10 +134,13 @@ SRP    pmos  GR    CLB   VB2   VDD   8u     0.13u  2"""
 # Rows, bottom to top
 # ----------------------------------------------------------------------------
 # Each letter is one unit of its device, and a device drawn n times is split
-# into n equal units (fingers for MOS, series segments for rppd). x is a
-# dummy of one finger of the next unit, t a substrate or well tap, and a
-# space leaves a gap. A flipped row is mirrored top to bottom, so its gates
-# and plate bottoms face up.
+# into n units (fingers for MOS, see split_fingers; series segments for
+# rppd). x is a dummy of one finger of the next unit, t a substrate or well
+# tap, and a space leaves a gap. A flipped row is mirrored top to bottom, so
+# its gates and plate bottoms face up. Taps stand close enough, in a row or
+# in the rows beside it, that every portion of active area lies within 20 um
+# of one (LU.a, LU.b; make latchup checks it): hence MB2 in four units and
+# SQ2's ballast in six a side.
 ROWS = [
     ("coupling", True,  "CADBE",
      dict(A="CCP", B="CCN", C="CCR1", D="CCR2", E="CCR3")),
@@ -147,13 +150,13 @@ ROWS = [
     ("nswitch",  False, "t MN t CBAJ t DEKF t LGHI t OPQQQQ t",
      dict(A="KP1", B="KP2", C="KP3", D="KR1", E="KR2", F="KR3", G="KN1", H="KN2", I="KN3",
           J="SPN", K="SRN", L="SNN", M="NR1", N="NR2", O="NI1", P="MRS", Q="LKB")),
-    ("tails",    False, "t xABAx t xCx t xDx t EEEE t",
+    ("tails",    False, "t xABAx t xC t C t C t Cx t xDx t EEEE t",
      dict(A="Q1T", B="Q2T", C="MB2", D="MB4", E="Q1D")),
-    ("squarers", False, "t xEF t ACBD t KMGI OQPR t RPQO JHNL t DBCA t FEx t",
+    ("squarers", False, "t xEF t FE t EF t ACBD t KMGI OQPR t RPQO JHNL t DBCA t FE t EF t FEx t",
      dict(A="Q2P", B="Q2N", C="Q2R1", D="Q2R2", E="Q2WP", F="Q2WN",
           G="Q2AP", H="Q2AN", I="Q2AR1", J="Q2AR2", K="Q2BP", L="Q2BN", M="Q2BR1", N="Q2BR2",
           O="Q1P", P="Q1N", Q="Q1R1", R="Q1R2")),
-    ("ncascode", True,  "t xABBAABBAx t",
+    ("ncascode", True,  "t xABBA t ABBAx t",
      dict(A="Q1CN", B="Q1CP")),
     ("integrator", False, "A CDDC B",
      dict(A="CIP", B="CIN", C="RHP", D="RHN")),
@@ -217,6 +220,21 @@ def read_devices(text):
             nets, (w, l) = words[2:4], words[4:6]
             devices[name] = dict(kind=kind, nets=nets, w=microns(w), l=microns(l))
     return devices
+
+
+def split_fingers(name, fingers, units):
+    """Fingers of each unit, in the order the units are drawn.
+
+    Units are equal where the fingers divide; otherwise the units nearest the
+    middle of the run take one finger more, and the split must read the same
+    from either end so that the run keeps its centroid.
+    """
+    base, extra = divmod(fingers, units)
+    middle = sorted(range(units), key=lambda k: (abs(k - (units - 1) / 2), k))[:extra]
+    split = [base + (k in middle) for k in range(units)]
+    if split != split[::-1]:
+        raise ValueError(f"{name}: {fingers} fingers do not split evenly into {units} units")
+    return split
 
 
 def count_units(rows):
@@ -367,8 +385,12 @@ def cmim_unit(canvas, nets, w, l):
 # ----------------------------------------------------------------------------
 # Rows of units
 # ----------------------------------------------------------------------------
-def row_units(canvas, devices, counts, order, letters):
-    """Units of one row in order: None is a gap, (name, share) an rppd segment."""
+def row_units(canvas, devices, counts, order, letters, drawn):
+    """Units of one row in order: None is a gap, (name, share) an rppd segment.
+
+    drawn counts the MOS units of each device drawn so far, over all rows, so
+    each unit takes its own share of an uneven split.
+    """
     kinds = {devices[name]["kind"] for name in letters.values()}
     mos = kinds & {"nmos", "pmos"}
     rail = "VDD" if "pmos" in mos else "VSS"
@@ -389,10 +411,11 @@ def row_units(canvas, devices, counts, order, letters):
             device = devices[name]
             share = counts[name]
             if device["kind"] in ("nmos", "pmos"):
-                if device["ng"] % share:
-                    raise ValueError(f"{name}: {device['ng']} fingers do not split into {share} units")
-                items.append(mos_unit(canvas, device["kind"], device["nets"], device["w"] / share,
-                                      device["l"], device["ng"] // share))
+                index = drawn.get(name, 0)
+                drawn[name] = index + 1
+                fingers = split_fingers(name, device["ng"], share)[index]
+                items.append(mos_unit(canvas, device["kind"], device["nets"],
+                                      device["w"] / device["ng"] * fingers, device["l"], fingers))
             elif device["kind"] == "rppd":
                 items.append((name, share))
             else:
@@ -558,10 +581,12 @@ def draw(layout):
     if missing:
         raise ValueError(f"devices with no place: {sorted(missing)}")
 
-    # place units along each row
+    # place units along each row; drawn counts each device's units so far
     rows = []
+    drawn = {}
     for name, flip, order, letters in ROWS:
-        units = chain_resistors(canvas, devices, row_units(canvas, devices, counts, order, letters))
+        units = chain_resistors(canvas, devices,
+                                row_units(canvas, devices, counts, order, letters, drawn))
         if flip:
             units = [unit.flipped() if unit else unit for unit in units]
         placed, x = [], 0.0

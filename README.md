@@ -148,7 +148,7 @@ Two commands do everything on a fresh machine of this project's kind:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages of requirements.txt, compiles the loop model, builds the Python package and the core's layout, and runs the sign-off on every configuration in signoff/ |
-| `make test` | does the same set-up, then runs the pytest suite and the sign-off, as CI does |
+| `make test` | does the same set-up, then runs the pytest suite, the core's latch-up check and the sign-off, as CI does |
 
 The project needs `signoff`, the sign-off command installed on the machine,
 together with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only
@@ -197,7 +197,7 @@ verify noise record and prints the bit errors and the edges of EN, RST and OUT.
 | circuits/ | one SPICE subcircuit a block, and the top cell kansrd |
 | rtl/ | the burst-gating counter that drives EN and RST (SystemVerilog) |
 | flow/ | OpenROAD flow settings, constraints and timing script of the counter |
-| layout/ | the klayout.db script of the detector core |
+| layout/ | the klayout.db script of the detector core, its latch-up check (`make latchup`: every portion of an active area within 20 um of its tie, LU.a and LU.b) and the finger merger of its extracted netlist |
 | model/ | the Verilog-A model of the loop |
 | benches/ | ngspice decks of the sign-off rows; benches/blocks/ has the block benches and the records' configuration, benches/counter/ the counter's testbenches and benches/system/ its d_cosim deck |
 | kansrd/ | stimulus, measurement, trim search and command benches (Python) |
