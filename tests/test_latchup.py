@@ -77,7 +77,7 @@ def test_planted_missing_tie_is_caught(tmp_path):
     copy.mkdir()
     shutil.copy(ROOT / "layout" / "detector_core.py", copy)
     patch = ROOT / "tests" / "faults" / "ncascode_tie_missing.patch"
-    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    subprocess.run(["git", "apply", str(patch)], check=True, cwd=tmp_path)
     gds = tmp_path / "detector_core.gds"
     env = dict(os.environ, DETECTOR_CORE_GDS=str(gds),
                KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
