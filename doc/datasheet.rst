@@ -160,9 +160,12 @@ yet signed off on its extracted core, and the drawn core is signed off on its
 own (section 9). The records of ``make extracted-macro`` run the trim,
 threshold, rearm and enable benches with the extracted core in place. They
 meet the detection, quiet, threshold, rearm and ready rows at every corner,
-and the trim reaches code 14 at ff_hot, as on the schematic. After a 50 ns
-power-down at ss_cold the extracted core detects within 21.1 to 21.9 ns at
-codes 5, 6 and 7 (scratch runs, design note 1.26).
+and the trim reaches code 14 at ff_hot, as on the schematic. Their trim
+records bench trims on the trim record and on records 0 to 4 of its family.
+At ss_cold those return codes 4 to 6, where a 40 mV burst is detected in
+19.4 to 19.6 ns and the threshold is 34.2 to 34.7 mV. At tt record 0 returns
+code 14, where the threshold is 18.3 mV, below the 20 mV limit, as listed in
+signoff/pending (design note 1.32).
 
 5. Trim
 =======

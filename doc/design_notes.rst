@@ -398,10 +398,10 @@ and 5b76860 (11,925 and 11,562 CPU seconds) past the budget of 150
 CPU-minutes, so the macro's sign-off benches still simulate the schematic
 core, and the macro is not signed off on its extracted core.
 
-The records of the present drawing, with the ties of Detector core layout
-section 4.7 and the rearm pulse of note 1.31
+The records of the present drawing, with the switch rows of Detector core
+layout section 4.8 and the rearm pulse of note 1.31
 (doc/records/extracted_macro_*.txt), meet the detection, quiet, threshold,
-rearm and ready rows at every corner. The trim returns codes 6, 5 and 14 at
+rearm and ready rows at every corner. The trim returns codes 7, 5 and 14 at
 tt, ss_cold and ff_hot, so the trimmed code misses its limit at ff_hot as on
 the schematic. After a 50 ns power-down (RST high while EN is low and for
 25 ns after EN rises, verify record) a 40 mV burst 50 ns after EN is
@@ -607,8 +607,8 @@ into that run, as in every other deck.
 The rearm bench (``signoff sim``, schematic, no noise and verify record) then
 gives 24.5 and 24.1 ns at ss_cold (code 7), 9.7 and 9.0 ns at tt (code 9) and
 7.7 and 7.4 ns at ff_hot (code 14). On the extracted core of the present
-drawing the records of ``make extracted-macro`` give 14.3, 24.2 and 7.9 ns
-at tt, ss_cold and ff_hot (codes 6, 5 and 14). On the drawing before the
+drawing the records of ``make extracted-macro`` give 14.8, 26.1 and 8.0 ns
+at tt, ss_cold and ff_hot (codes 7, 5 and 14). On the drawing before the
 ties of Detector core layout section 4.7, scratch runs at ss_cold gave 23.3
 and 20.0 ns at code 6 and 22.9 and 20.9 ns at code 7.
 
@@ -626,3 +626,47 @@ Three other changes were tried in scratch runs and dropped:
   10 ns after OUT's rise, but the first detection at ss_cold slowed from
   19.8 to 23.4 ns, the release left 24 mV on (GP + GN)/2 - GR, and VY was
   still 90 mV above its idle when OUT fell, so the second burst was missed.
+
+1.32 Trim codes spread over noise records
+-----------------------------------------
+The records bench of ``make extracted-macro`` trims on the trim record and
+on records 0 to 4 of its family, then runs a noiseless 40 mV burst and the
+threshold at every code returned. On the drawing with the ties of Detector
+core layout section 4.7 it returned codes 3 to 6 at ss_cold. At code 3 the
+burst took 33.6 ns and the threshold was 41.7 mV, while codes 4 to 6 gave
+17.9 to 18.0 ns and 32.3 to 33.3 mV. Within one setting of TRIM[3:2] the
+threshold hardly moves, and it steps at each change of B, so a record that
+leaves code 4 as the highest quiet code lands one step below the MSB change.
+
+Noise fires the probe by a slow climb of U over 30 to 120 ns, from the noise
+power still settling at release, and the extracted core added a kick at
+every reset release. DP - DN rose 1.7 mV within 3 ns and carried U to
+9.6 mV with no input, which pushed every record's firing code one code lower
+than on the schematic. The kick came from the clamp edges onto VBN and is
+removed in the switch rows (Detector core layout section 4.8). On the present
+drawing the six records return codes 4 to 6 at ss_cold with detection in
+19.4 to 19.6 ns and thresholds of 34.2 to 34.7 mV, and five further records
+of the family return 4, 5, 4, 4 and 5 (scratch searches).
+
+The spread over records stays wide at tt, where the six records return 6 to
+14. Record 0 leaves code 15 quiet, and its code 14 has a threshold of
+18.3 mV against the 20 mV limit (17.8 mV at code 12 on the earlier drawing).
+The spread comes from the noise power of each record in the tens of
+nanoseconds after release, which the 10 ns reset of the probe leaves
+unsettled. The changes below were tried in scratch runs with the extracted
+netlist edited and not redrawn, and were dropped.
+
+* Coupling capacitors cut to 1.05 pF (tau_c 70 ns) moved the ss_cold records
+  to codes 6 and 7, but at tt the records spread over codes 8 to 14 and the
+  verify record fired 57 ns after release at code 11. At 0.75 pF (50 ns)
+  the trim reached the range end at tt.
+* Clamp switches three times wider on GP and GN and nine times on GR moved
+  the ss_cold records to codes 6 to 10, but the burst at code 4 took
+  31.7 ns.
+* Integrating capacitors cut to 0.62 pF detected the burst at code 3 at
+  ss_cold in 23.3 ns, but the threshold at code 14 at ff_hot fell to
+  19.7 mV. With the kick also removed it was 20.6 mV, and the records still
+  returned code 3 at ss_cold and code 12 at tt.
+
+The threshold at tt on record 0 is listed in signoff/pending.
+

@@ -234,6 +234,13 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - serious
      - Ties inside MB2, SQ2's ballast and the cascode row.
      - ``make latchup``, portion by portion.
+   * - R30
+     - Clamp edges coupled onto VBN in the switch rows, so trim records
+       returned code 3 at ss_cold on the extracted core.
+     - serious
+     - Logic and clamps at one end of each switch row, bias devices at the
+       other.
+     - Records bench of ``make extracted-macro``.
    * - S1
      - The RC only high-passed VY into SQ2 and put no leak on VY, so the loop
        did not integrate and its budgets described another circuit.

@@ -15,7 +15,7 @@ Detector core layout
 The core is drawn by layout/detector_core.py through klayout.db with the
 kit's PCells (SG13_dev nmos, pmos, rppd, cmim, ptap1 and ntap1). ``make
 layout`` writes build/layout/detector_core.gds, which is never committed. The
-cell measures 289.5 um by 292.7 um (84,740 um², the figure
+cell measures 289.5 um by 291.1 um (84,276 um², the figure
 detector_core.area_um2 of the run in section 3). Its width is set by the
 squarers' row.
 
@@ -44,8 +44,8 @@ The rows are listed below from the bottom of the cell.
 |            | four times, ``KKKKLM GHI``        | each; RR2 in 10, RR1 in 4; RB3, RB0;    |
 |            |                                   | CB, CR, CH, CL                          |
 +------------+-----------------------------------+-----------------------------------------+
-| nswitch    | ``t MN t CBAJ t DEKF t LGHI t     | discharge sinks, NMOS clamps, NOR and   |
-|            | OPQQQQ t``                        | driver NMOS, MRS, LKB in 4 fingers      |
+| nswitch    | ``t MNO t JKL t ABC t DEF t GHI t | NOR and driver NMOS, NMOS clamps,       |
+|            | P t QQQQ t``                      | discharge sinks, MRS, LKB in 4 fingers  |
 +------------+-----------------------------------+-----------------------------------------+
 | tails      | ``t xABAx t xC t C t C t Cx t xDx | Q1T around Q2T; MB2 in 4 units; MB4;    |
 |            | t EEEE t``                        | Q1D in 4 fingers                        |
@@ -67,8 +67,9 @@ The rows are listed below from the bottom of the cell.
 | load       | ``t xACBDDBCAx t xEFFEx t G t``,  | LFP, LFN and LCP, LCN as one quad; MC3, |
 |            | flipped                           | MC4; MCU                                |
 +------------+-----------------------------------+-----------------------------------------+
-| pswitch    | ``t PQ t MN t CBAJ t DEKF t LGHI  | discharge sources, PMOS clamps, NOR and |
-|            | t O t RRRR t``                    | driver PMOS, MB1, MB3, Q1B in 4 fingers |
+| pswitch    | ``t MNO t JKL t GHI t DEF t CBA t | NOR and driver PMOS, PMOS clamps,       |
+|            | QP t RRRR t``                     | discharge sources, MB3, MB1, Q1B in 4   |
+|            |                                   | fingers                                 |
 +------------+-----------------------------------+-----------------------------------------+
 
 SQ1 and SQ2 share one row with a common centroid. Every split device of SQ1
@@ -82,7 +83,10 @@ CMFB-controlled pair each sit mirrored about the same centre. CCP and CCN
 stand on either side of CCR2, with CCR1 and CCR3 at the row's ends. The five
 coupling resistors are interleaved in blocks of ABCDEEDCBA, so each one has
 two segments in every block, and RHP and RHN form one ABBA block between the
-integrating capacitors. The three PMOS rows share one NWell.
+integrating capacitors. The three PMOS rows share one NWell. In both switch
+rows the clamp logic and the clamp switches stand at one end, the discharge
+devices follow, and the bias devices gated by VBN or VBP stand at the other
+end behind a tie (section 4.8).
 
 2. Routing
 ==========
@@ -136,8 +140,8 @@ each area instead, with the ties grown in the deck's octagonal steps, and
 fails on any portion left beyond 20 um (section 4.7).
 
 The results of ``signoff run signoff/detector_core.toml`` are given in the
-table below, from the run of the present drawing, with the ties of section
-4.7. The whole run took 69 s of wall time.
+table below, from the run of the present drawing, with the switch rows of
+section 4.8. Its CMFB bench took 102 s.
 
 +---------------------+--------------------------------------------------------+
 | Check               | Result                                                 |
@@ -146,9 +150,9 @@ table below, from the run of the present drawing, with the ties of section
 +---------------------+--------------------------------------------------------+
 | lvs                 | 95 devices and 23 ports match                          |
 +---------------------+--------------------------------------------------------+
-| pex                 | 1,976 fF of wiring                                     |
+| pex                 | 1,961 fF of wiring                                     |
 +---------------------+--------------------------------------------------------+
-| core_cmfb_stability | 64.65 deg at tt, 68.88 deg at ss_cold, 66.13 deg at    |
+| core_cmfb_stability | 63.64 deg at tt, 67.91 deg at ss_cold, 64.58 deg at    |
 |                     | ff_hot (extracted)                                     |
 +---------------------+--------------------------------------------------------+
 | cap_top_via_missing | caught by lvs                                          |
@@ -172,13 +176,13 @@ capacitor on its node (0.92 pF at DP and DN, 1.5 pF at GP and GN).
 +------------+-----------+-----------+----------------------+
 | Pair       | Positive  | Negative  | Between the pair     |
 +============+===========+===========+======================+
-| DP, DN     | 77.8 fF   | 75.2 fF   | 9.5 fF               |
+| DP, DN     | 77.9 fF   | 75.4 fF   | 9.5 fF               |
 +------------+-----------+-----------+----------------------+
-| GP, GN     | 63.7 fF   | 67.7 fF   | 7.0 fF               |
+| GP, GN     | 74.2 fF   | 77.3 fF   | 12.6 fF              |
 +------------+-----------+-----------+----------------------+
 | VYP, VYN   | 10.8 fF   | 10.9 fF   | 0 fF                 |
 +------------+-----------+-----------+----------------------+
-| XP, XN     | 184.6 fF  | 180.6 fF  | 27.1 fF              |
+| XP, XN     | 184.7 fF  | 181.0 fF  | 27.1 fF              |
 +------------+-----------+-----------+----------------------+
 
 XP and XN, the sources of SQ1's cascodes, are low-impedance nodes without a
@@ -187,7 +191,7 @@ between XP, XN and the tail nodes S1, S2 removed gave the same waveforms as
 the full extraction; that run was not repeated on the present drawing.
 
 The zero-input run of the macro (no burst, no noise, RST high from 1 ns to
-11 ns, 45 ns at tt) must leave OUT low on the extracted core as on the
+11 ns, judged over 45 ns at tt) must leave OUT low on the extracted core as on the
 schematic. Its results are given in the table below, with DP - DN at 3 ns
 (2 ns after RST rises) and the largest magnitude of U after release. They
 come from scratch runs of the present drawing's extracted core (Magic's
@@ -198,9 +202,9 @@ of the core's schematic, each with the schematics of the other blocks.
 | Core      | Code | DP - DN at     | Largest U after | OUT  |
 |           |      | 3 ns           | release         |      |
 +===========+======+================+=================+======+
-| extracted | 8    | -2.2 mV        | 12.9 mV         | low  |
+| extracted | 8    | -1.0 mV        | 3.0 mV          | low  |
 +-----------+------+----------------+-----------------+------+
-| extracted | 15   | -2.4 mV        | 17.3 mV         | low  |
+| extracted | 15   | -1.2 mV        | 4.2 mV          | low  |
 +-----------+------+----------------+-----------------+------+
 | schematic | 8    | -0.5 mV        | 9.0 mV          | low  |
 +-----------+------+----------------+-----------------+------+
@@ -263,8 +267,7 @@ netlist made the run as quiet as the schematic's, and 9.6 fF added between VBN
 and CLB in the schematic made the schematic fire as well. With 3 fF the
 schematic still kicked DP - DN by 11 mV. The logic nets now take lanes of their
 own and keep their spines away from the analog ones (section 2). Extraction
-of the present drawing (section 3) gives 0.17 fF between VBN and CLB, and
-the logic nets couple at most 0.33 fF onto GP or GN.
+of the present drawing gives the figures of section 4.8.
 
 4.7 Latch-up ties judged by whole areas
 ---------------------------------------
@@ -281,3 +284,24 @@ second unit, and the cascode row has a tie at its centre. Every row keeps its
 mirror symmetry. ``make latchup`` judges each portion, finds none beyond
 20 um, and finds all seven on the earlier drawing. The squarers' row, the
 widest, took the cell from 263.7 um to 289.5 um.
+
+4.8 Clamp edges coupled onto VBN through the switch rows
+--------------------------------------------------------
+After the ties of section 4.7 the trim at ss_cold returned code 3 on one of
+the trim records, where the 40 mV burst took 33.6 ns (design note 1.32). With
+no input at code 4, the extracted core's DP - DN rose 1.7 mV within 3 ns of
+reset release and U reached 9.6 mV, where the schematic's DP - DN did not
+rise and U reached 2.9 mV. Removing the capacitors between the logic nets and VBN from the
+extracted netlist removed the rise, and removing those onto VBP, VCMG, VB2,
+VHI, VLO, GP, GN or GR left it. The NMOS switch row had the clamp driver NI1
+beside MRS and LKB, whose gate is VBN, and each clamp switch beside a
+discharge limiter on VBN, which gave 0.52 fF from CL and 0.17 fF from CLB
+onto VBN. The PMOS switch row had the same arrangement on VBP (0.64 fF from
+CLB). In both rows the NOR, the clamp driver and the three clamp switches now
+stand together at one end, the discharge devices follow, and the bias
+devices stand at the far end behind a tie. Extraction of the present drawing
+gives 0.07 fF from CL, 0.04 fF from CLB and 0.03 fF from RST onto VBN, and
+0.09 fF from CL and CLB each onto VBP. EN couples 0.31 fF onto VBN and
+1.6 fF onto VHI, and it moves only at enable. With no input at code 4 at
+ss_cold, DP - DN now rises 0.4 mV after release and U peaks at 2.8 mV
+(scratch runs of the extracted core at ss_cold).

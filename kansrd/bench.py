@@ -39,6 +39,7 @@ REARM_RESET = 25 * NS
 REARM_DELAY = 20 * NS
 LONG_BURST = 1000 * NS
 WEAK_PEAK = 16e-3
+TRIM_RECORDS = (None, 0, 1, 2, 3, 4)
 PIN_OHMS = 200
 # Trapezoidal steps of 30 ps gave the detection time within 1.8% and the
 # threshold within 1.6% of Gear steps of 10 ps at tt, the limit being 2%.
@@ -276,10 +277,11 @@ def enable_on(vdd):
     return [(0.0, vdd)]
 
 
-def probe(setup, code, seed, length, extra=()):
+def probe(setup, code, seed, length, extra=(), index=None):
     """Quiet time after reset release with a noise record, stopping at OUT's first move."""
-    sources = stimulus.source_lines(noise=seed) + list(extra)
-    time, out, _ = simulate(setup, f"probe_{seed}_{code}", code, sources, enable_on(setup.vdd),
+    sources = stimulus.source_lines(noise=seed, index=index) + list(extra)
+    label = seed if index is None else f"{seed}{index}"
+    time, out, _ = simulate(setup, f"probe_{label}_{code}", code, sources, enable_on(setup.vdd),
                             reset_pulse(setup.vdd), RELEASE + length, True)
     return measure.quiet_ns(time, out, setup.vdd, RELEASE, length)
 
@@ -291,9 +293,10 @@ def detect(setup, code, peak, stop=DETECT_STOP, noise=None):
     return measure.detect_ns(time, out, setup.vdd, ONSET, RELEASE), offset
 
 
-def find_code(setup):
+def find_code(setup, index=None):
     # quiet means no transition over the whole probe; allow for rounding
-    result = trim.search(lambda code: probe(setup, code, "trim", PROBE_LENGTH) >= PROBE_LENGTH / NS - 1e-6)
+    result = trim.search(lambda code: probe(setup, code, "trim", PROBE_LENGTH, index=index)
+                         >= PROBE_LENGTH / NS - 1e-6)
     for line in result.notes():
         print(line)
     return result
@@ -427,6 +430,48 @@ def bench_cost(setup):
     figure("cpu_s", cpu)
 
 
+def record_label(index):
+    return "named" if index is None else f"record{index}"
+
+
+def bench_records(setup):
+    """Trim on the named trim record and on the first records of its family.
+
+    At each code that a record returns, a noiseless 40 mV burst and the
+    threshold are run. The worst of each is the bench's figure.
+    """
+    codes = {}
+    for index in TRIM_RECORDS:
+        result = find_code(setup, index)
+        figure(f"code_{record_label(index)}", result.code)
+        codes.setdefault(result.code, []).append(record_label(index))
+
+    delays, thresholds, misses = [], [], []
+    for code in sorted(codes):
+        delay, _ = detect(setup, code, BURST_PEAK)
+        if delay is None:
+            misses.append(f"no detection of a {BURST_PEAK * 1e3:.0f} mV burst at code {code}")
+        else:
+            figure(f"detect_code{code}_ns", delay)
+            delays.append(delay)
+        try:
+            level = threshold(setup, code)
+        except NoFigure as reason:
+            misses.append(str(reason))
+        else:
+            figure(f"threshold_code{code}_mv", level)
+            thresholds.append(level)
+
+    figure("code_low", min(codes))
+    figure("code_high", max(codes))
+    if thresholds:
+        figure("threshold_low_mv", min(thresholds))
+    if misses:
+        raise NoFigure("; ".join(misses))
+    figure("detect_ns", measure.worse_delay(delays, 0.0, WINDOW / NS))
+    figure("threshold_high_mv", max(thresholds))
+
+
 def bench_longburst(setup):
     """A 1 us burst and a 40 mV burst 200 ns after its end; a 1 us burst of 16 mV."""
     result = find_code(setup)
@@ -557,6 +602,7 @@ BENCHES = {
     "enable": bench_enable,
     "rearm": bench_rearm,
     "cost": bench_cost,
+    "records": bench_records,
     "longburst": bench_longburst,
     "devnoise": bench_devnoise,
     "longreset": bench_longreset,

@@ -111,9 +111,9 @@ def burst_expression(peak, onset, length=BURST_S):
     return f"{peak:.6e}*sin({w:.9e}*(time-{onset:.6e}))*{gate}"
 
 
-def noise_lines(node, name, rms=NOISE_RMS_V):
+def noise_lines(node, name, rms=NOISE_RMS_V, index=None):
     """Behavioural source lines for a noise record, one tone a line."""
-    return tone_lines(f"BNOISE {node} 0 V", noise_tones(name, rms))
+    return tone_lines(f"BNOISE {node} 0 V", noise_tones(name, rms, index=index))
 
 
 def device_noise_lines(positive, negative, density):
@@ -136,11 +136,12 @@ def tone_lines(element, tones):
     return lines
 
 
-def source_lines(peaks_onsets=(), noise=None, rms=NOISE_RMS_V):
+def source_lines(peaks_onsets=(), noise=None, rms=NOISE_RMS_V, index=None):
     """Differential 100 ohm source driving INP and INN.
 
     peaks_onsets lists (peak, onset) or (peak, onset, length) bursts; peaks
-    are open-circuit differential volts. noise names a seed, or None.
+    are open-circuit differential volts. noise names a seed, or None, and
+    index picks one record of that seed's family.
     """
     bursts = [burst_expression(*burst) for burst in peaks_onsets]
     signal = " + ".join(bursts) if bursts else "0"
@@ -148,7 +149,7 @@ def source_lines(peaks_onsets=(), noise=None, rms=NOISE_RMS_V):
     if noise is None:
         lines.append("VNOISE SZ 0 0")
     else:
-        lines += noise_lines("SZ", noise, rms)
+        lines += noise_lines("SZ", noise, rms, index)
     lines += [
         "BSP SP 0 V = 0.5*(v(SB)+v(SZ))",
         "BSN SN 0 V = -0.5*(v(SB)+v(SZ))",

@@ -147,7 +147,7 @@ ROWS = [
     ("bias",     False, "F JJJJJJJJJJ ABCDEEDCBAABCDEEDCBAABCDEEDCBAABCDEEDCBA KKKKLM GHI",
      dict(A="RBP", B="RBN", C="RBR1", D="RBR2", E="RBR3", F="CB", G="CR", H="CH", I="CL",
           J="RR2", K="RR1", L="RB3", M="RB0")),
-    ("nswitch",  False, "t MN t CBAJ t DEKF t LGHI t OPQQQQ t",
+    ("nswitch",  False, "t MNO t JKL t ABC t DEF t GHI t P t QQQQ t",
      dict(A="KP1", B="KP2", C="KP3", D="KR1", E="KR2", F="KR3", G="KN1", H="KN2", I="KN3",
           J="SPN", K="SRN", L="SNN", M="NR1", N="NR2", O="NI1", P="MRS", Q="LKB")),
     ("tails",    False, "t xABAx t xC t C t C t Cx t xDx t EEEE t",
@@ -166,7 +166,7 @@ ROWS = [
      dict(A="LKP", B="LKN", C="LKD")),
     ("load",     True,  "t xACBDDBCAx t xEFFEx t G t",
      dict(A="LFP", B="LFN", C="LCP", D="LCN", E="MC3", F="MC4", G="MCU")),
-    ("pswitch",  False, "t PQ t MN t CBAJ t DEKF t LGHI t O t RRRR t",
+    ("pswitch",  False, "t MNO t JKL t GHI t DEF t CBA t QP t RRRR t",
      dict(A="JP1", B="JP2", C="JP3", D="JR1", E="JR2", F="JR3", G="JN1", H="JN2", I="JN3",
           J="SPP", K="SRP", L="SNP", M="NR3", N="NR4", O="NI2", P="MB1", Q="MB3", R="Q1B")),
 ]

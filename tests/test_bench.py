@@ -127,3 +127,45 @@ def test_sample_only_with_a_seed(signoff_env, monkeypatch):
     assert not signoff_env().sample
     monkeypatch.setenv("SIGNOFF_SEED", "17")
     assert signoff_env().sample
+
+
+def fake_records(monkeypatch, codes, delays, levels):
+    """find_code, detect and threshold replaced by tables over index and code."""
+    def find_code(setup, index=None):
+        return bench.trim.TrimResult(codes[index], codes[index] + 1, True, False)
+
+    monkeypatch.setattr(bench, "find_code", find_code)
+    monkeypatch.setattr(bench, "detect", lambda setup, code, peak, stop=None, noise=None: (delays[code], 0.0))
+
+    def threshold(setup, code):
+        if levels[code] is None:
+            raise bench.NoFigure(f"no detection at code {code}")
+        return levels[code]
+
+    monkeypatch.setattr(bench, "threshold", threshold)
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_records_bench_takes_the_worst_code(setup, monkeypatch, capsys, low_first):
+    codes = {None: 6, 0: 9, 1: 4, 2: 6, 3: 9, 4: 4} if low_first else {None: 9, 0: 4, 1: 6, 2: 9, 3: 4, 4: 6}
+    fake_records(monkeypatch, codes, {4: 27.5, 6: 14.0, 9: 9.0}, {4: 38.0, 6: 30.0, 9: 22.0})
+    bench.bench_records(setup)
+    figures = printed(capsys.readouterr().out)
+    assert figures["detect_ns"] == 27.5
+    assert figures["threshold_high_mv"] == 38.0 and figures["threshold_low_mv"] == 22.0
+    assert figures["code_low"] == 4 and figures["code_high"] == 9
+    assert figures["code_record1"] == codes[1]
+
+
+def test_records_bench_missed_burst_leaves_no_detect_figure(setup, monkeypatch, capsys):
+    codes = {None: 5, 0: 5, 1: 3, 2: 5, 3: 5, 4: 5}
+    fake_records(monkeypatch, codes, {3: None, 5: 18.0}, {3: None, 5: 33.0})
+    with pytest.raises(bench.NoFigure, match="code 3"):
+        bench.bench_records(setup)
+    figures = printed(capsys.readouterr().out)
+    assert "detect_ns" not in figures and "threshold_high_mv" not in figures
+    assert figures["code_low"] == 3 and figures["threshold_low_mv"] == 33.0

@@ -137,3 +137,12 @@ def test_bad_record_index_fails(index):
 def test_sample_step_off_the_grid_fails(step):
     with pytest.raises(ValueError):
         stimulus.noise_samples("sweep", 0, step, 10e-9)
+
+
+def test_source_plays_the_indexed_record():
+    named = stimulus.source_lines(noise="trim")
+    first = stimulus.source_lines(noise="trim", index=0)
+    assert named != first
+    frequencies, amplitudes, phases = stimulus.noise_tones("trim", index=0)
+    assert f"+ + {amplitudes[0]:.6e}*sin({2 * math.pi * frequencies[0]:.10e}*time+{phases[0]:.6f})" in first
+    assert first == stimulus.source_lines(noise="trim", index=0)

@@ -173,7 +173,7 @@ pass or fail. Each runs at tt, ss_cold and ff_hot unless said.
 | `make sweeps` | the model alone: detection time and probability against the burst's peak, false alarms in a 1 ms listen, a train of ten bursts |
 | `make layout` | the detector core's GDS under build/layout/ (set DETECTOR_CORE_PNG to write its picture) |
 | `make extracted` | Magic's netlist of the drawn core, with its finger groups merged into multi-finger devices, under build/extracted/ |
-| `make extracted-macro` | the loop-gain, trim, threshold, rearm and enable benches of the macro on the extracted core |
+| `make extracted-macro` | the loop-gain, trim, trim records, threshold, rearm and enable benches of the macro on the extracted core |
 | `make plots` | the datasheet's curves in doc/, from the committed records |
 
 The burst-gating counter has targets of its own. The first two run the
