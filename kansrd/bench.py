@@ -440,11 +440,11 @@ def bench_records(setup):
     At each code that a record returns, a noiseless 40 mV burst and the
     threshold are run. The worst of each is the bench's figure.
     """
-    codes = {}
+    codes = set()
     for index in TRIM_RECORDS:
         result = find_code(setup, index)
         figure(f"code_{record_label(index)}", result.code)
-        codes.setdefault(result.code, []).append(record_label(index))
+        codes.add(result.code)
 
     delays, thresholds, misses = [], [], []
     for code in sorted(codes):
