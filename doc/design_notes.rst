@@ -401,10 +401,12 @@ core, and the macro is not signed off on its extracted core.
 The records of the present drawing, with the switch rows of Detector core
 layout section 4.8 and the rearm pulse of note 1.31
 (doc/records/extracted_macro_*.txt), meet the detection, quiet, threshold,
-rearm and ready rows at every corner. The trim returns codes 7, 5 and 14 at
-tt, ss_cold and ff_hot, so the trimmed code misses its limit at ff_hot as on
-the schematic. After a 50 ns power-down (RST high while EN is low and for
-25 ns after EN rises, verify record) a 40 mV burst 50 ns after EN is
+rearm and ready rows at every corner. Those records predate the trim records
+bench's rearm, which misses the second burst at ss_cold (note 1.33). The
+trim returns codes 7, 5 and 14 at tt, ss_cold and ff_hot, so the trimmed
+code misses its limit at ff_hot as on the schematic. After a 50 ns
+power-down (RST high while EN is low and for 25 ns after EN rises, verify
+record) a 40 mV burst 50 ns after EN is
 detected at ss_cold in 21.9, 21.3 and 21.1 ns at codes 5, 6 and 7 (scratch
 runs of the enable bench with its power-down cut to 50 ns, present drawing).
 The same runs on the drawing before those ties gave 22.2 and 21.9 ns at
@@ -670,3 +672,61 @@ netlist edited and not redrawn, and were dropped.
 
 The threshold at tt on record 0 is listed in signoff/pending.
 
+1.33 Rearm at code 4 after a noisy interval
+-------------------------------------------
+The records bench of ``make extracted-macro`` also runs the rearm at every
+code that its six trim records return: one reset of 25 ns, a 40 mV burst
+20 ns after release and a second one 200 ns after OUT's first rise, in Gear
+steps of 10 ps. It runs with no noise, with the verify record and with the
+band records of tests/cases/band_records.toml, 400 equal tones at uniformly
+drawn frequencies across 3 to 5 GHz. Its worst case is run again at 5 ps.
+On the extracted core at ss_cold the bench (``signoff sim``, records bench
+alone) returns codes 4 to 6. It misses the second burst at code 4 on seeds
+2027 and 2030 and at code 6 on seed 2030, and takes 29.3 ns at code 6 on the
+verify record and 24.2 to 24.5 ns with no noise, so the row fails. At code 4
+seeds 2027 and 2030 are the two of band records 2000 to 2043 with no second
+detection within 35 ns. The other 42 took 12.3 to 27.9 ns, against 11.6 to
+20.9 ns for their first bursts (scratch runs). The bench was not run at tt
+and ff_hot on this circuit. Scratch runs there took 7.0 to 8.0 ns at code 14,
+and 14.5 and 16.3 ns at code 6 at tt, with no noise and with the verify
+record.
+
+Under the clamps VY comes down from the slicer's falling level with the
+1.5 pF coupling capacitors as its load, about 45 ns at ss_cold. The clamps
+open 47 ns after OUT falls with VY still 30 mV above its idle, and the rest
+of that fall goes into U, which was -15.6 mV when the second burst came
+(0.5 mV at the first burst). With no noise the second burst then took
+24.4 ns against 18.7 ns for the first. With seed 2030 U sat near -9 mV, and
+at code 4, the lowest loop gain that the trim returns at ss_cold, the burst
+lifted U to about 90 mV, where it stalled.
+
+A switch that shorts VYP to VYN while the rearm pulse FP is high was tried,
+so that VY would be near zero when the hold's last 20 ns begin. It was
+dropped, and the row stays open in signoff/pending.
+
+* An NMOS of 8/0.13 um (4.6 kohm at ss_cold) left U at -6.6 mV with no
+  noise. The records bench then met the row at ss_cold (12.4 to 20.4 ns,
+  codes 4 to 6) and at ff_hot (6.7 to 8.8 ns). At tt the verify record fired
+  the loop at code 14 57 ns after the clamps opened, 49.4 ns before the
+  second burst (``make extracted-macro``). The sign-off run's cold start at
+  ss_cold then toggled OUT four times within 339 us, where it had settled in
+  351 us.
+* A transmission gate of 16/32 um detected the second burst within 21 ns
+  at code 4 at ss_cold with no noise and on five band records, 2027 and
+  2030 among them (scratch runs), and put 26 fF on each side of VY. Every
+  detection in the trim records slowed by about 5% (19.4 to 20.8 ns at
+  ss_cold), and most thresholds rose by 0.5 to 0.9 mV. Its rearm records
+  were not finished.
+* Transmission gates of 4/8, 8/16 and 32/64 um and a 16/32 um gate with a
+  one-shot 1.5 times longer were run only with no noise and a few band
+  records at code 4 at ss_cold.
+
+The short fails wherever VY's idle is far from zero. With noise, VY's idle
+in these benches sits about 60 mV above zero, because their operating point
+is taken without the noise's mean energy and the offset loop has no time to
+remove it. At tt the last 16 mV of VY's climb back to it came after the
+clamps opened, and U rose with it to about 40 mV. In a cold start the hold
+has not yet cancelled the offset, so VY's idle is far from zero there too,
+and the toggling fits the same step of U at each release. The cold start's
+nodes were not saved. A repair must let VY reach its own idle before the
+clamps open, whatever that idle is.

@@ -241,6 +241,14 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - Logic and clamps at one end of each switch row, bias devices at the
        other.
      - Records bench of ``make extracted-macro``.
+   * - R31
+     - At code 4 at ss_cold the clamps open on a VY still falling, so on
+       some band records the second burst goes undetected.
+     - moderate
+     - None yet. A VY short during the rearm pulse fired the loop at tt and
+       made the cold start toggle OUT at ss_cold.
+     - Records bench rearm of ``make extracted-macro``, listed in
+       signoff/pending.
    * - S1
      - The RC only high-passed VY into SQ2 and put no leak on VY, so the loop
        did not integrate and its budgets described another circuit.

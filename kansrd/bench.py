@@ -6,6 +6,9 @@ import os
 import resource
 import subprocess
 import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +47,12 @@ PIN_OHMS = 200
 # Trapezoidal steps of 30 ps gave the detection time within 1.8% and the
 # threshold within 1.6% of Gear steps of 10 ps at tt, the limit being 2%.
 MAX_STEP = 30e-12
+# A second burst after a noisy interval regenerates from a few millivolts, and
+# its detection time still moved by 1 to 2 ns between Gear steps of 10 and
+# 2.5 ps at ss_cold, so the records bench reruns its worst rearm at half the
+# step.
+REARM_STEP = 10e-12
+BAND_RECORDS = Path("tests") / "cases" / "band_records.toml"
 NOISE_LOW = 1e6
 NOISE_BAND = 30e6
 NOISE_HIGH = 1e9
@@ -77,11 +86,19 @@ class Setup:
                 raise BenchError(f"missing file {path}")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runs = 0
+        self.lock = threading.Lock()
         self.last_log = ""
         self.nodeset = None
         self.last_offset = None
         # signoff sets a seed only in a mismatch sample
         self.sample = bool(environ.get("SIGNOFF_SEED", ""))
+        # ngspice runs of the records bench's rearm cases at once, one thread each
+        try:
+            self.jobs = int(environ.get("KANSRD_JOBS", "1"))
+        except ValueError as error:
+            raise BenchError(f"unreadable KANSRD_JOBS: {error}") from error
+        if self.jobs < 1:
+            raise BenchError(f"KANSRD_JOBS must be at least 1, not {self.jobs}")
 
 
 def pwl(points):
@@ -102,7 +119,7 @@ def step_points(level0, changes, edge=EDGE):
 # Deck
 # ----------------------------------------------------------------------------
 def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, state=None,
-              supply="VDD"):
+              supply="VDD", step=MAX_STEP, method="trap"):
     """The macro between its pin sources, one transient and OUT written out.
 
     With a state (node voltages from an earlier run) the transient's initial
@@ -118,7 +135,7 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, sta
         f".include {setup.header}",
         f".include {setup.netlist}",
         f".include {setup.top}",
-        ".option klu method=trap",
+        f".option klu method={method}",
         "VDD VDD 0 {vdd}",
         f"XDUT INP INN EN RST TRIM3 TRIM2 TRIM1 TRIM0 OUT {supply} 0 kansrd",
         "COUT OUT 0 20f",
@@ -149,7 +166,7 @@ def deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise, sta
     if stop_on_rise:
         lines.append(f"stop when v(out) > {vdd / 2:.4g}")
     lines += [
-        f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         "wrdata wave.txt v(out)",
         "rusage everything",
         ".endc",
@@ -225,11 +242,12 @@ def static_lines(vdd, code=UNTRIMMED_CODE):
 
 
 def simulate(setup, name, code, sources, enable, reset, stop, stop_on_rise, state=None,
-             supply="VDD"):
-    setup.runs += 1
-    folder = setup.folder / f"{setup.runs:02d}_{name}"
+             supply="VDD", step=MAX_STEP, method="trap"):
+    with setup.lock:
+        setup.runs += 1
+        folder = setup.folder / f"{setup.runs:02d}_{name}"
     text = run_ngspice(folder, deck_text(setup, name, code, sources, enable, reset, stop, stop_on_rise,
-                                         state, supply))
+                                         state, supply, step, method))
     offset = echoed(text, "offset_op_v")
     if offset is None:
         raise BenchError(f"no operating point offset in {folder / 'run.log'}")
@@ -374,6 +392,51 @@ def rearm_run(setup, code, noise):
     return measure.rearm_ns(time, out, vdd, second, release)
 
 
+def rearm_after_rise(setup, code, record, step=REARM_STEP):
+    """A second burst 200 ns after OUT's first rise, in Gear steps.
+
+    record is None, a named seed or ("band", seed). A first run stops at OUT's
+    rise, which places the second burst of the whole run.
+    """
+    vdd = setup.vdd
+    fall = RESET_RISE + REARM_RESET
+    release = fall + EDGE / 2
+    onset = release + REARM_DELAY
+    noise, band = (None, record[1]) if isinstance(record, tuple) else (record, None)
+    name = f"{rearm_label(record)}_{code}_{step * 1e12:g}ps"
+
+    sources = stimulus.source_lines([(BURST_PEAK, onset)], noise=noise, band=band)
+    time, out, _ = simulate(setup, f"rise_{name}", code, sources, enable_on(vdd), reset_pulse(vdd, fall),
+                            onset + 35 * NS, True, step=step, method="gear")
+    rise = measure.first_crossing(time, out, vdd / 2, rising=True, after=release)
+    if rise is None:
+        return None
+
+    second = rise + REARM_GAP
+    sources = stimulus.source_lines([(BURST_PEAK, onset), (BURST_PEAK, second)], noise=noise, band=band)
+    time, out, _ = simulate(setup, f"rearm_{name}", code, sources, enable_on(vdd), reset_pulse(vdd, fall),
+                            second + 35 * NS, False, step=step, method="gear")
+    return measure.rearm_ns(time, out, vdd, second, release)
+
+
+def rearm_label(record):
+    if record is None:
+        return "quiet"
+    return f"band{record[1]}" if isinstance(record, tuple) else record
+
+
+def rearm_records():
+    """No noise, the verify record and the band records of the test cases."""
+    try:
+        seeds = tomllib.loads(BAND_RECORDS.read_text())["seeds"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise BenchError(f"unreadable band records {BAND_RECORDS}: {error}") from error
+    if not isinstance(seeds, list) or not seeds or not all(
+            isinstance(seed, int) and seed >= 0 for seed in seeds):
+        raise BenchError(f"band records {BAND_RECORDS} list no seeds or a bad one: {seeds!r}")
+    return [None, "verify"] + [("band", seed) for seed in seeds]
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -437,8 +500,9 @@ def record_label(index):
 def bench_records(setup):
     """Trim on the named trim record and on the first records of its family.
 
-    At each code that a record returns, a noiseless 40 mV burst and the
-    threshold are run. The worst of each is the bench's figure.
+    At each code that a record returns, a noiseless 40 mV burst, the
+    threshold and the rearm on each rearm record are run. The worst of each is
+    the bench's figure.
     """
     codes = set()
     for index in TRIM_RECORDS:
@@ -466,10 +530,52 @@ def bench_records(setup):
     figure("code_high", max(codes))
     if thresholds:
         figure("threshold_low_mv", min(thresholds))
+    rearm_misses = records_rearm(setup, sorted(codes))
     if misses:
-        raise NoFigure("; ".join(misses))
+        raise NoFigure("; ".join(misses + rearm_misses))
     figure("detect_ns", measure.worse_delay(delays, 0.0, WINDOW / NS))
     figure("threshold_high_mv", max(thresholds))
+    if rearm_misses:
+        raise NoFigure("; ".join(rearm_misses))
+
+
+def records_rearm(setup, codes):
+    """Rearm at each code on each rearm record; the worst case again at half the step.
+
+    Prints rearm_ns only when every case detected the second burst and
+    halving the step moved the worst case by less than its margin to the
+    window. Returns the misses.
+    """
+    records = rearm_records()
+    plan = [(code, record) for code in codes for record in records]
+    with ThreadPoolExecutor(max_workers=setup.jobs) as pool:
+        delays = list(pool.map(lambda case: rearm_after_rise(setup, *case), plan))
+
+    cases, misses = [], []
+    for (code, record), delay in zip(plan, delays):
+        label = rearm_label(record)
+        if delay is None:
+            misses.append(f"OUT did not rise, fall and rise again within 35 ns of each burst at code {code} on {label}")
+        else:
+            figure(f"rearm_code{code}_{label}_ns", delay)
+            cases.append((delay, code, record))
+    if misses:
+        return misses
+
+    worst = measure.worse_delay([case[0] for case in cases], 0.0, WINDOW / NS)
+    _, code, record = next(case for case in cases if case[0] == worst)
+    half = rearm_after_rise(setup, code, record, REARM_STEP / 2)
+    if half is None:
+        return [f"OUT did not rise, fall and rise again at half the step at code {code} on {rearm_label(record)}"]
+    change = abs(half - worst)
+    margin = min(abs(worst), abs(WINDOW / NS - worst))
+    figure("rearm_half_step_ns", half)
+    figure("rearm_step_change_ns", change)
+    if change >= margin:
+        return [f"halving the step moved the worst rearm (code {code}, {rearm_label(record)}) by "
+                f"{change:.2f} ns, against its margin of {margin:.2f} ns"]
+    figure("rearm_ns", worst)
+    return []
 
 
 def bench_longburst(setup):

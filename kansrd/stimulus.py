@@ -13,6 +13,7 @@ NOISE_RMS_V = 8e-3
 NOISE_TONES = 400
 NOISE_SPACING_HZ = 5e6
 NOISE_LOW_HZ = 3e9
+NOISE_HIGH_HZ = 5e9
 NOISE_SEEDS = ("trim", "verify", "device", "sweep", "listen")
 DEVICE_LOW_HZ = 0.0
 DEVICE_TONES = 200
@@ -44,6 +45,23 @@ def noise_tones(name, rms=NOISE_RMS_V, low=NOISE_LOW_HZ, count=NOISE_TONES, inde
     amplitudes = rng.rayleigh(1.0, count)
     phases = rng.uniform(0.0, 2 * math.pi, count)
     amplitudes *= rms / math.sqrt(np.sum(amplitudes**2) / 2)
+    return frequencies, amplitudes, phases
+
+
+def band_tones(seed, rms=NOISE_RMS_V, count=NOISE_TONES):
+    """Equal tones at uniformly drawn frequencies across the band, from an integer seed.
+
+    Unlike the named records, these tones sit off any grid, so the record
+    does not repeat.
+    """
+    if not isinstance(seed, int) or isinstance(seed, bool) or seed < 0:
+        raise ValueError(f"band record seed {seed!r} is not a non-negative integer")
+    if rms < 0:
+        raise ValueError("noise rms must not be negative")
+    rng = np.random.default_rng(seed)
+    frequencies = rng.uniform(NOISE_LOW_HZ, NOISE_HIGH_HZ, count)
+    phases = rng.uniform(0.0, 2 * math.pi, count)
+    amplitudes = np.full(count, rms * math.sqrt(2 / count))
     return frequencies, amplitudes, phases
 
 
@@ -136,17 +154,22 @@ def tone_lines(element, tones):
     return lines
 
 
-def source_lines(peaks_onsets=(), noise=None, rms=NOISE_RMS_V, index=None):
+def source_lines(peaks_onsets=(), noise=None, rms=NOISE_RMS_V, index=None, band=None):
     """Differential 100 ohm source driving INP and INN.
 
     peaks_onsets lists (peak, onset) or (peak, onset, length) bursts; peaks
     are open-circuit differential volts. noise names a seed, or None, and
-    index picks one record of that seed's family.
+    index picks one record of that seed's family. band plays the band record
+    of that integer seed instead.
     """
+    if noise is not None and band is not None:
+        raise ValueError("a source plays one noise record, named or band")
     bursts = [burst_expression(*burst) for burst in peaks_onsets]
     signal = " + ".join(bursts) if bursts else "0"
     lines = [f"BBURST SB 0 V = {signal}"]
-    if noise is None:
+    if band is not None:
+        lines += tone_lines("BNOISE SZ 0 V", band_tones(band, rms))
+    elif noise is None:
         lines.append("VNOISE SZ 0 0")
     else:
         lines += noise_lines("SZ", noise, rms, index)

@@ -129,8 +129,12 @@ def test_sample_only_with_a_seed(signoff_env, monkeypatch):
     assert signoff_env().sample
 
 
-def fake_records(monkeypatch, codes, delays, levels):
-    """find_code, detect and threshold replaced by tables over index and code."""
+def fake_records(monkeypatch, codes, delays, levels, rearms=None, half=None):
+    """find_code, detect, threshold and the rearm runs replaced by tables.
+
+    rearms maps (code, record label) to the second detection, and half
+    maps the same keys to the run at half the step.
+    """
     def find_code(setup, index=None):
         return bench.trim.TrimResult(codes[index], codes[index] + 1, True, False)
 
@@ -143,6 +147,19 @@ def fake_records(monkeypatch, codes, delays, levels):
         return levels[code]
 
     monkeypatch.setattr(bench, "threshold", threshold)
+
+    monkeypatch.setattr(bench, "rearm_records", lambda: [None, "verify", ("band", 7)])
+    rearms = rearms or {}
+    half = half or {}
+
+    def rearm_after_rise(setup, code, record, step=bench.REARM_STEP):
+        key = (code, bench.rearm_label(record))
+        if step == bench.REARM_STEP:
+            return rearms.get(key, 20.0)
+        assert step == bench.REARM_STEP / 2
+        return half.get(key, rearms.get(key, 20.0))
+
+    monkeypatch.setattr(bench, "rearm_after_rise", rearm_after_rise)
 
 
 def printed(text):
@@ -169,3 +186,92 @@ def test_records_bench_missed_burst_leaves_no_detect_figure(setup, monkeypatch, 
     figures = printed(capsys.readouterr().out)
     assert "detect_ns" not in figures and "threshold_high_mv" not in figures
     assert figures["code_low"] == 3 and figures["threshold_low_mv"] == 33.0
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_records_bench_takes_the_worst_rearm(setup, monkeypatch, capsys, low_first):
+    codes = {None: 4, 0: 6, 1: 4, 2: 6, 3: 4, 4: 6}
+    worst, other = ((4, "band7"), (6, "quiet")) if low_first else ((6, "quiet"), (4, "band7"))
+    fake_records(monkeypatch, codes, {4: 20.0, 6: 15.0}, {4: 35.0, 6: 30.0},
+                 rearms={worst: 27.0, other: 24.0}, half={worst: 26.5})
+    bench.bench_records(setup)
+    figures = printed(capsys.readouterr().out)
+    assert figures["rearm_ns"] == 27.0
+    assert figures["rearm_half_step_ns"] == 26.5
+    assert figures["rearm_step_change_ns"] == pytest.approx(0.5)
+    label = f"rearm_code{worst[0]}_{worst[1]}_ns"
+    assert figures[label] == 27.0 and figures["rearm_code4_verify_ns"] == 20.0
+
+
+def test_records_bench_late_rearm_is_the_figure(setup, monkeypatch, capsys):
+    codes = {None: 4, 0: 4, 1: 4, 2: 4, 3: 4, 4: 5}
+    fake_records(monkeypatch, codes, {4: 20.0, 5: 18.0}, {4: 35.0, 5: 33.0},
+                 rearms={(4, "band7"): 33.1, (5, "verify"): 29.0}, half={(4, "band7"): 32.5})
+    bench.bench_records(setup)
+    assert printed(capsys.readouterr().out)["rearm_ns"] == 33.1
+
+
+def test_records_bench_missed_rearm_leaves_no_rearm_figure(setup, monkeypatch, capsys):
+    codes = {None: 4, 0: 4, 1: 4, 2: 4, 3: 4, 4: 4}
+    fake_records(monkeypatch, codes, {4: 20.0}, {4: 35.0}, rearms={(4, "band7"): None})
+    with pytest.raises(bench.NoFigure, match="code 4 on band7"):
+        bench.bench_records(setup)
+    figures = printed(capsys.readouterr().out)
+    assert "rearm_ns" not in figures and figures["detect_ns"] == 20.0
+
+
+def test_records_bench_rearm_step_beyond_margin_fails(setup, monkeypatch, capsys):
+    codes = {None: 4, 0: 4, 1: 4, 2: 4, 3: 4, 4: 4}
+    fake_records(monkeypatch, codes, {4: 20.0}, {4: 35.0},
+                 rearms={(4, "verify"): 28.0}, half={(4, "verify"): 30.5})
+    with pytest.raises(bench.NoFigure, match="margin of 2.00 ns"):
+        bench.bench_records(setup)
+    figures = printed(capsys.readouterr().out)
+    assert "rearm_ns" not in figures and figures["rearm_step_change_ns"] == pytest.approx(2.5)
+
+
+def test_rearm_records_read_the_cases(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "BAND_RECORDS", tmp_path / "records.toml")
+    (tmp_path / "records.toml").write_text("seeds = [3, 11]\n")
+    assert bench.rearm_records() == [None, "verify", ("band", 3), ("band", 11)]
+
+
+@pytest.mark.parametrize("text", [None, "seeds = []\n", "seeds = [-1]\n", "seeds = [2.5]\n", "seed = [3]\n",
+                                  "seeds = [3\n", "seeds = 3\n"])
+def test_rearm_records_missing_or_garbled_fail(monkeypatch, tmp_path, text):
+    monkeypatch.setattr(bench, "BAND_RECORDS", tmp_path / "records.toml")
+    if text is not None:
+        (tmp_path / "records.toml").write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.rearm_records()
+
+
+def test_committed_band_records_hold_the_rearm_cases():
+    seeds = [record[1] for record in bench.rearm_records() if isinstance(record, tuple)]
+    assert {2002, 2025, 2028} <= set(seeds)
+
+
+def test_rearm_deck_runs_gear_at_its_step(setup):
+    text = bench.deck_text(setup, "t", 4, [], [(0, 1.08)], [(0, 0)], 300e-9, False,
+                           step=bench.REARM_STEP, method="gear")
+    assert ".option klu method=gear" in text
+    assert "tran 1.000e-11 3.000000e-07 0 1.000e-11" in text
+
+
+@pytest.mark.parametrize("jobs", ["0", "two"])
+def test_bad_job_count_fails(signoff_env, monkeypatch, jobs):
+    monkeypatch.setenv("KANSRD_JOBS", jobs)
+    with pytest.raises(bench.BenchError):
+        signoff_env()
+
+
+def test_rearm_cases_keep_their_order_at_once(signoff_env, monkeypatch, capsys):
+    monkeypatch.setenv("KANSRD_JOBS", "3")
+    setup = signoff_env("1.08")
+    codes = {None: 4, 0: 5, 1: 6, 2: 4, 3: 5, 4: 6}
+    rearms = {(code, label): 10.0 + code + index for code in (4, 5, 6)
+              for index, label in enumerate(("quiet", "verify", "band7"))}
+    fake_records(monkeypatch, codes, {4: 20.0, 5: 19.0, 6: 18.0}, {4: 35.0, 5: 33.0, 6: 30.0}, rearms=rearms)
+    bench.bench_records(setup)
+    lines = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if line.startswith("rearm_code")]
+    assert lines == [f"rearm_code{code}_{label}_ns" for code in (4, 5, 6) for label in ("quiet", "verify", "band7")]

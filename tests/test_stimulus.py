@@ -146,3 +146,41 @@ def test_source_plays_the_indexed_record():
     frequencies, amplitudes, phases = stimulus.noise_tones("trim", index=0)
     assert f"+ + {amplitudes[0]:.6e}*sin({2 * math.pi * frequencies[0]:.10e}*time+{phases[0]:.6f})" in first
     assert first == stimulus.source_lines(noise="trim", index=0)
+
+
+def test_band_record_level_and_band():
+    frequencies, amplitudes, phases = stimulus.band_tones(2002)
+    assert len(frequencies) == 400
+    assert np.sqrt(np.sum(amplitudes**2) / 2) == pytest.approx(8e-3, rel=1e-12)
+    assert np.all(amplitudes == amplitudes[0])
+    assert frequencies.min() >= 3e9 and frequencies.max() <= 5e9
+    assert phases.min() >= 0 and phases.max() <= 2 * np.pi
+
+
+def test_band_record_follows_its_seed():
+    rng = np.random.default_rng(2025)
+    frequencies = rng.uniform(3e9, 5e9, 400)
+    phases = rng.uniform(0, 2 * np.pi, 400)
+    record = stimulus.band_tones(2025)
+    assert np.array_equal(record[0], frequencies) and np.array_equal(record[2], phases)
+    assert not np.array_equal(stimulus.band_tones(2028)[0], frequencies)
+
+
+@pytest.mark.parametrize("seed", [-1, 2.0, "2002", True])
+def test_bad_band_seed_fails(seed):
+    with pytest.raises(ValueError):
+        stimulus.band_tones(seed)
+
+
+def test_source_plays_the_band_record():
+    lines = stimulus.source_lines(band=2002)
+    frequencies, amplitudes, phases = stimulus.band_tones(2002)
+    tones = [line for line in lines if line.startswith("+ + ")]
+    assert len(tones) == 400
+    assert f"{2 * np.pi * frequencies[5]:.10e}" in tones[5] and f"{phases[5]:.6f}" in tones[5]
+    assert not any(line.startswith("VNOISE") for line in lines)
+
+
+def test_source_takes_one_noise_record():
+    with pytest.raises(ValueError):
+        stimulus.source_lines(noise="verify", band=2002)

@@ -125,10 +125,12 @@ every row of the specification and of the project with its limit and its
 figure at tt, ss_cold and ff_hot, generated from one run of
 `signoff run signoff/kansrd.toml` (the run is named there), on the schematic
 netlists with estimated wire loads between the blocks. The macro is not
-yet signed off on its extracted core, and on it the macro fails the ready row
-at ss_cold after a 50 ns power-down (datasheet section 4). The model's figures
-come from `make sweeps`. Every row that is not met is listed in
-signoff/pending with its best figure and its reason, and the design notes
+yet signed off on its extracted core. On it the records of
+`make extracted-macro` miss the trimmed code at ff_hot and the threshold at
+tt on one trim record, and a rearm 200 ns after OUT's first rise misses the
+second burst at ss_cold on two of five band records (datasheet section 4).
+The model's figures come from `make sweeps`. Every row that is not met is
+listed in signoff/pending with its best figure and its reason, and the design notes
 (doc/design_notes.rst) give the cause of each.
 
 In short, the macro detects a 40 mV burst after trim within 30 ns and stays
@@ -173,7 +175,7 @@ pass or fail. Each runs at tt, ss_cold and ff_hot unless said.
 | `make sweeps` | the model alone: detection time and probability against the burst's peak, false alarms in a 1 ms listen, a train of ten bursts |
 | `make layout` | the detector core's GDS under build/layout/ (set DETECTOR_CORE_PNG to write its picture) |
 | `make extracted` | Magic's netlist of the drawn core, with its finger groups merged into multi-finger devices, under build/extracted/ |
-| `make extracted-macro` | the loop-gain, trim, trim records, threshold, rearm and enable benches of the macro on the extracted core |
+| `make extracted-macro` | the loop-gain, trim, trim records, threshold, rearm and enable benches of the macro on the extracted core; the trim records bench runs a burst, the threshold and the rearm at every code that its records return |
 | `make plots` | the datasheet's curves in doc/, from the committed records |
 
 The burst-gating counter has targets of its own. The first two run the
