@@ -376,15 +376,20 @@ def long_reset_run(setup, code):
     return quiet, measure.detect_ns(time, out, vdd, onset, release)
 
 
+def rearm_reset():
+    """Fall and release of the rearm runs' one 25 ns reset, and the first onset 20 ns later."""
+    fall = RESET_RISE + REARM_RESET
+    release = fall + EDGE / 2
+    return fall, release, release + REARM_DELAY
+
+
 def rearm_run(setup, code, noise):
     """Two bursts 200 ns apart after one reset of 25 ns, as the macro is used.
 
     The first burst comes 20 ns after release and no later reset follows.
     """
     vdd = setup.vdd
-    fall = RESET_RISE + REARM_RESET
-    release = fall + EDGE / 2
-    onset = release + REARM_DELAY
+    fall, release, onset = rearm_reset()
     second = onset + REARM_GAP
     sources = stimulus.source_lines([(BURST_PEAK, onset), (BURST_PEAK, second)], noise=noise)
     time, out, _ = simulate(setup, f"rearm_{noise or 'quiet'}_{code}", code, sources, enable_on(vdd),
@@ -399,9 +404,7 @@ def rearm_after_rise(setup, code, record, step=REARM_STEP):
     rise, which places the second burst of the whole run.
     """
     vdd = setup.vdd
-    fall = RESET_RISE + REARM_RESET
-    release = fall + EDGE / 2
-    onset = release + REARM_DELAY
+    fall, release, onset = rearm_reset()
     noise, band = (None, record[1]) if isinstance(record, tuple) else (record, None)
     name = f"{rearm_label(record)}_{code}_{step * 1e12:g}ps"
 
