@@ -167,8 +167,9 @@ At ss_cold those return codes 4 to 6, where a 40 mV burst is detected in
 code 14, where the threshold is 18.3 mV, below the 20 mV limit, as listed in
 signoff/pending (design note 1.32). At every code returned the bench also
 runs the rearm with the second burst 200 ns after OUT's first rise, with no
-noise, the verify record and five band records. At ss_cold it misses the
-second burst at code 4 on two band records and at code 6 on one, as listed
+noise, the verify record and five band records. At ss_cold (``signoff sim``
+of the records bench alone, extracted core) it misses the second burst at
+code 4 on two band records and at code 6 on one, as listed
 in signoff/pending (design note 1.33). The committed records predate that
 rearm, and it was not run at tt and ff_hot on this circuit.
 

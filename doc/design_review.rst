@@ -245,8 +245,9 @@ test or run that covers it. A finding whose test does not exist yet says so.
      - At code 4 at ss_cold the clamps open on a VY still falling, so on
        some band records the second burst goes undetected.
      - moderate
-     - None yet. A VY short during the rearm pulse fired the loop at tt and
-       made the cold start toggle OUT at ss_cold.
+     - None yet. A VY short during the rearm pulse fired the loop at tt
+       (extracted core) and made the cold start toggle OUT at ss_cold
+       (schematic sign-off run).
      - Records bench rearm of ``make extracted-macro``, listed in
        signoff/pending.
    * - S1
